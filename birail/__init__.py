@@ -1,0 +1,3 @@
+"""SABL standard cells for SKY130: descriptions to layout, schematics and views."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,193 @@
+"""Stick order: the lane-by-lane content of the two device strips."""
+
+from dataclasses import dataclass
+
+from birail.layout.geometry import units
+
+EMPTY = "."
+SPACER = "_"
+
+
+class StickError(Exception):
+    pass
+
+
+@dataclass
+class Lane:
+    token: str
+    kind: str          # "empty", "spacer", "contact", "gate"
+    net: str = ""      # diffusion net of a contact or spacer, gate net of a gate
+    device: str = ""
+    finger: float = 0.0
+    height: float = 0.0
+    run: int = -1
+
+
+def parse(text, devices, strip):
+    lanes = []
+    for token in text.split():
+        if token == EMPTY:
+            lanes.append(Lane(token, "empty"))
+        elif token == SPACER:
+            lanes.append(Lane(token, "spacer"))
+        elif token in devices:
+            device = devices[token]
+            if device.strip != strip:
+                raise StickError(f"{token} is no device of the {strip} strip")
+            lanes.append(Lane(token, "gate", net=device.gate, device=token))
+        else:
+            lanes.append(Lane(token, "contact", net=token))
+    return lanes
+
+
+def expand(strips, widths_of):
+    """Fold devices whose width needs more fingers than their placements.
+
+    strips maps "n" and "p" to lane lists; widths_of(device) gives the finger
+    widths of every placement. Each placement of a device with f fingers
+    becomes 2f - 1 lanes, so f must be odd; the other strip gets empty or
+    spacer lanes in the same place. Returns new strips and a map from old to
+    new lane numbers.
+    """
+    count = len(strips["n"])
+    if len(strips["p"]) != count:
+        raise StickError(f"the strips have {len(strips['n'])} and {len(strips['p'])} lanes")
+    per_lane = []
+    for index in range(count):
+        extra = 0
+        for strip in ("n", "p"):
+            lane = strips[strip][index]
+            if lane.kind == "gate":
+                fingers = widths_of(lane.device)
+                placements = sum(1 for other in strips[strip] if other.device == lane.device)
+                per = len(fingers) // placements
+                if per % 2 == 0:
+                    raise StickError(
+                        f"{lane.device} needs {per} fingers at each of its {placements} "
+                        f"placements; an even count cannot keep its drain and source sides, "
+                        f"so place it once more in the stick order")
+                extra = max(extra, per - 1)
+        per_lane.append(extra)
+    for index in range(count):
+        n, p = strips["n"][index], strips["p"][index]
+        if per_lane[index] and n.kind == "gate" and p.kind == "gate":
+            if len(widths_of(n.device)) != len(widths_of(p.device)):
+                raise StickError(f"{n.device} and {p.device} share a poly but fold differently")
+
+    mapping, result = {}, {"n": [], "p": []}
+    for index in range(count):
+        mapping[index] = len(result["n"])
+        extra = per_lane[index]
+        for strip in ("n", "p"):
+            lanes = strips[strip]
+            lane = lanes[index]
+            if not extra:
+                result[strip].append(lane)
+                continue
+            if lane.kind == "gate":
+                left = _side_net(lanes, index, -1)
+                right = _side_net(lanes, index, +1)
+                nets = [right, left]
+                for finger in range(extra + 1):
+                    result[strip].append(Lane(lane.token, "gate", lane.net, lane.device))
+                    if finger < extra:
+                        result[strip].append(Lane(nets[finger % 2], "contact", nets[finger % 2]))
+            else:
+                filler = EMPTY if lane.kind == "empty" else SPACER
+                result[strip].append(lane)
+                for _ in range(2 * extra):
+                    result[strip].append(Lane(filler, "empty" if filler == EMPTY else "spacer"))
+    # A gate's first finger keeps its old lane number in the map.
+    return result, mapping
+
+
+def _side_net(lanes, index, step):
+    position = index + step
+    while 0 <= position < len(lanes):
+        lane = lanes[position]
+        if lane.kind == "contact":
+            return lane.net
+        if lane.kind != "spacer":
+            break
+        position += step
+    raise StickError(f"lane {index}: gate {lanes[index].device} has no contact on one side")
+
+
+def runs(lanes):
+    """Maximal stretches of diffusion, as (first, last) lane pairs."""
+    found, start = [], None
+    for index, lane in enumerate(lanes + [Lane(EMPTY, "empty")]):
+        if lane.kind != "empty" and start is None:
+            start = index
+        elif lane.kind == "empty" and start is not None:
+            found.append((start, index - 1))
+            start = None
+    return found
+
+
+def check(lanes, devices, strip):
+    """Terminals, runs and breaks of one strip; fills in nets and heights."""
+    faults = []
+    spans = runs(lanes)
+    for number, (first, last) in enumerate(spans):
+        if lanes[first].kind != "contact" or lanes[last].kind != "contact":
+            faults.append(f"{strip} strip: diffusion at lanes {first}-{last} must start and end on a contact")
+            continue
+        for index in range(first, last + 1):
+            lanes[index].run = number
+        # nets of the diffusion between gates
+        net = None
+        for index in range(first, last + 1):
+            lane = lanes[index]
+            if lane.kind == "gate":
+                net = None
+                if index + 1 <= last and lanes[index + 1].kind == "gate":
+                    faults.append(f"{strip} strip: gates at lanes {index} and {index + 1} touch")
+            elif lane.kind == "contact":
+                if net is not None and net != lane.net:
+                    faults.append(f"{strip} strip: lane {index} joins {net} and {lane.net} in one diffusion")
+                net = lane.net
+        # spacers take the net of their contacts
+        for index in range(first, last + 1):
+            if lanes[index].kind == "spacer":
+                for step in (-1, 1):
+                    try:
+                        lanes[index].net = _side_net(lanes, index, step)
+                        break
+                    except StickError:
+                        continue
+        for index in range(first, last + 1):
+            lane = lanes[index]
+            if lane.kind != "gate":
+                continue
+            device = devices[lane.device]
+            sides = {_side_net(lanes, index, -1), _side_net(lanes, index, +1)}
+            if sides != {device.drain, device.source}:
+                faults.append(f"{strip} strip: {lane.device} at lane {index} sits between "
+                              f"{sorted(sides)}, not its drain {device.drain} and source {device.source}")
+    for (first, last), (start, _) in zip(spans, spans[1:]):
+        if start - last < 3:
+            faults.append(f"{strip} strip: diffusion break at lanes {last}-{start} is under three lanes")
+    return faults
+
+
+def heights(lanes):
+    """Diffusion height of every lane: the finger width at gates, and the
+    narrower neighbouring finger on the diffusion between gates."""
+    for first, last in runs(lanes):
+        gates = [index for index in range(first, last + 1) if lanes[index].kind == "gate"]
+        for index in gates:
+            lanes[index].height = lanes[index].finger
+        for index in range(first, last + 1):
+            if lanes[index].kind == "gate":
+                continue
+            left = [g for g in gates if g < index]
+            right = [g for g in gates if g > index]
+            near = []
+            if left:
+                near.append(lanes[left[-1]].height)
+            if right:
+                near.append(lanes[right[0]].height)
+            lanes[index].height = min(near) if near else 0.0
+        for index in range(first, last + 1):
+            units(lanes[index].height)
