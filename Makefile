@@ -1,0 +1,41 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CELLS := and2 tap fill1 fill2 fill4
+
+.PHONY: all cells views extract test pytest signoff ci-time clean
+
+all: cells
+
+# schematic, layout, LEF and Verilog of every cell into build/
+cells:
+	$(PYTHON) -m birail views $(CELLS)
+
+# copy the generated views over the committed ones, after a change to a description
+views: cells
+	cp build/cdl/*.cdl cdl/
+	cp build/lef/birail__*.lef lef/
+	cp build/verilog/*.v verilog/
+
+extract: cells
+	$(PYTHON) -m birail extract $(CELLS)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	$(SIGNOFF) run signoff/birail.toml
+
+test: cells pytest signoff
+
+# the whole CI on two cores, with its wall time
+ci-time:
+	@mkdir -p build
+	@start=$$(date +%s); \
+	CI=true taskset -c 0,1 bash .ci/run; status=$$?; \
+	end=$$(date +%s); \
+	echo "ci on 2 cores: $$((end - start)) s, exit $$status"; \
+	echo "ci-2-cores,all,$$((end - start))" >> build/times.csv; \
+	exit $$status
+
+clean:
+	rm -rf build

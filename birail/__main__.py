@@ -1,0 +1,5 @@
+import sys
+
+from birail.cli import main
+
+sys.exit(main())

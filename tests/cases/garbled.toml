@@ -1,0 +1,3 @@
+cell = "broken"
+short = "broken
+kind = [

@@ -1,0 +1,85 @@
+import pytest
+
+from birail import cell, row, rules
+from birail.layout import LayoutError, draw
+from birail.layout.geometry import rect
+
+
+def and2():
+    return cell.load("and2")
+
+
+def gate_lanes(layout, device):
+    return [lane.device for lane in layout.lanes["n"] + layout.lanes["p"]].count(device)
+
+
+def test_finger_count():
+    table = rules.table()
+    assert gate_lanes(draw(and2(), table, {"MNa": 0.84}), "MNa") == 1
+    assert gate_lanes(draw(and2(), table, {"MNa": 1.70}), "MNa") == 3
+    # the footer is placed twice, so 1.68 um is two 0.84 um fingers
+    assert gate_lanes(draw(and2(), table), "MNfoot") == 2
+
+
+def test_even_fingers_refused():
+    with pytest.raises(LayoutError, match="MNa needs 2 fingers"):
+        draw(and2(), rules.table(), {"MNa": 0.85})
+
+
+def test_finger_under_floor_refused():
+    with pytest.raises(LayoutError, match="under the 0.42 um model floor"):
+        draw(and2(), rules.table(), {"MNa": 0.41})
+
+
+def test_and2_size_and_pins():
+    layout = draw(and2(), rules.table())
+    assert layout.width == 11.04
+    assert round(layout.width / row.SITE_WIDTH, 6) == 23
+    assert set(layout.pins) == {"A", "A_N", "B", "B_N", "CLK", "Y", "Y_N"}
+    for lane, track in layout.pins.values():
+        assert row.on_grid(row.lane_x(lane)) and track in row.FREE_TRACKS
+
+
+def test_diffusion_keeps_edge_clearance():
+    layout = draw(and2(), rules.table())
+    for shape in layout.shapes:
+        if shape.layer in ("ndiff", "pdiff"):
+            x0, y0, x1, y1 = shape.um()
+            assert x0 >= row.EDGE_CLEARANCE - 1e-9 and x1 <= layout.width - row.EDGE_CLEARANCE + 1e-9
+            assert y0 >= row.EDGE_CLEARANCE - 1e-9 and y1 <= row.HEIGHT - row.EDGE_CLEARANCE + 1e-9
+
+
+def test_wrong_terminals_refused():
+    description = and2()
+    description.layout = dict(description.layout)
+    tokens = description.layout["n"].split()
+    at = tokens.index("MNa")
+    tokens[at - 1] = "eq"
+    description.layout["n"] = " ".join(tokens)
+    with pytest.raises(LayoutError, match="MNa"):
+        draw(description, rules.table())
+
+
+def test_spacing_check_catches_a_near_wire():
+    from birail.layout.draw import check
+    layout = draw(and2(), rules.table())
+    assert check(layout) == []
+    # a met1 stub of another net 0.13 um under the CLK wire on track 4
+    y = row.track_y(4) - 0.115 - 0.13
+    layout.shapes.append(rect("metal1", 5.5, y - 0.14, 6.0, y, "other"))
+    assert any("metal1 spacing 0.13" in fault for fault in check(layout))
+
+
+def test_spacing_check_passes_just_at_the_limit():
+    from birail.layout.draw import check
+    layout = draw(and2(), rules.table())
+    y = row.track_y(4) - 0.115 - 0.14
+    layout.shapes.append(rect("metal1", 5.5, y - 0.14, 6.0, y, "other"))
+    assert check(layout) == []
+
+
+def test_tap_and_fill():
+    table = rules.table()
+    assert draw(cell.load("tap"), table).width == 0.96
+    for sites in (1, 2, 4):
+        assert draw(cell.load(f"fill{sites}"), table).width == sites * 0.48
