@@ -125,8 +125,7 @@ def summarise(values):
         delays[vector].append(values[f"delay_{cycle}"] * 1e12)
         energies[vector].append(values[f"energy_{cycle}"] * 1e15)
     return ({vector: max(runs) for vector, runs in delays.items()},
-            {vector: statistics.fmean(runs) for vector, runs in energies.items()},
-            {vector: max(runs) - min(runs) for vector, runs in energies.items()})
+            {vector: statistics.fmean(runs) for vector, runs in energies.items()})
 
 
 def main():
@@ -143,7 +142,7 @@ def main():
     text, log = run_ngspice(deck, folder)
     values = read_measurements(text, log)
     idle_peak = check_outputs(values, settings["vdd"])
-    delay, energy, repeat_spread = summarise(values)
+    delay, energy = summarise(values)
 
     print(f"birail__and2_1 at {corner} ({settings['vdd']} V, "
           f"{settings['temp']} C), extracted netlist, seed widths")
@@ -157,7 +156,6 @@ def main():
     print(f"energy_mean_fj = {statistics.fmean(energy.values()):.2f}")
     print(f"energy_max_fj = {max(energy.values()):.2f}")
     print(f"energy_min_fj = {min(energy.values()):.2f}")
-    print(f"energy_repeat_spread_fj = {max(repeat_spread.values()):.3f}")
     print(f"idle_output_peak_mv = {idle_peak * 1e3:.1f}")
     print("Energy is drawn from the cell's own VPWR supply only. "
           "Pin energy (inputs and clock) is not included.")

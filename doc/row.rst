@@ -1,0 +1,64 @@
+The birail row
+==============
+
+Every cell of the library sits in one row of our own, 3.33 um high, on the
+site ``birail_site`` of 0.48 x 3.33 um (class CORE, symmetry Y). The numbers
+below are the ones in ``birail/row.py``, and each kit rule they rest on is in
+``rules/sky130.toml``.
+
+Tracks and grid
+---------------
+
+Metal 1 runs horizontally on nine tracks at y = 0.185 + 0.37 k um, k = 0 to
+8. Tracks 0 and 8 lie under the rails, so tracks 1 to 7 are free inside a
+cell. The vertical grid for li1 pins and metal 2 is at the site centres,
+x = 0.24 + 0.48 i um. Every signal pin is on li1 and covers at least one
+crossing of a free track with the vertical grid, where no metal 1 of
+another net lies within 0.14 um of a router's via.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - rails
+     - VGND along y = 0 and VPWR along y = 3.33, metal 1 0.48 um wide centred
+       on the cell edge, over a 0.17 um li1 strip with an mcon at every site
+       centre
+   * - n-well
+     - from y = 1.665 um to 0.19 um past the top edge and both side edges
+   * - p-well
+     - from y = 0 to 1.665 um, labelled VNB
+   * - n strip
+     - y = 0.315 to 1.155 um, nfets grow upward from its bottom
+   * - p strip
+     - y = 2.175 to 3.015 um, pfets grow downward from its top
+   * - finger
+     - at most 0.84 um (one strip) and at least 0.42 um
+   * - lanes
+     - gates and diffusion contacts sit on lanes 0.24 um apart, lane 0 at
+       x = 0.72 um, so that even lanes are site centres
+   * - cell width
+     - a whole number of sites
+
+Implants and edges
+------------------
+
+Magic grows the n+ and p+ implants 0.125 um around diffusion (nsd.5a,
+psd.5a) when it writes GDS, so implants cannot be drawn across the cell. We
+keep every diffusion 0.315 um from every cell edge instead. The grown
+implants of two neighbours, in any flip, are then at least 0.38 um apart
+(nsd.2, psd.2), and diffusions at least 0.63 um apart (difftap.3).
+
+The n strip ends 0.51 um below the n-well (difftap.9 asks 0.34 um) and the
+p strip starts 0.51 um above it (difftap.8 asks 0.18 um). The 1.02 um
+between the strips holds the poly contacts of the gates, at the height of
+track 4, 0.425 um from either strip (licon.14 asks 0.19 um).
+
+Taps
+----
+
+Row cells have no taps. ``birail__tap_1`` (two sites) ties the n-well to
+VPWR and the p-well to VGND, and the block's tapcell step places it in a
+checkerboard at 14 um pitch, so every device lies within 15 um of a tap of
+its well.

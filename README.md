@@ -1,0 +1,48 @@
+# birail
+
+birail makes sense-amplifier dual-rail precharge (SABL) standard cells for SKY130. A cell
+starts as a description in `cells/`: its devices, their widths, its nets and a stick order.
+From it the package draws the layout in Magic, writes the schematic as CDL, the LEF and a
+behavioural Verilog model, and `signoff` judges the library.
+
+The first release holds the dual-rail AND2 (`birail__and2_1`, also NAND2 with the rails
+read the other way), the well tap `birail__tap_1` and the fillers `birail__fill_1`, `_2`
+and `_4`, all on the row described in `doc/row.rst`.
+
+## Set-up
+
+The package needs Python 3.11 with numpy, scipy and pytest, and these tools on `PATH`:
+Magic, Netgen, ngspice, KLayout and `signoff`, the project's sign-off command. `PDK_ROOT`
+must point at a folder that holds `sky130A`. On a fresh machine:
+
+    make          # every cell and its views into build/
+    make test     # pytest, then signoff run signoff/birail.toml
+
+`.ci/run` installs the Python packages and runs `make test`. Only a run of `signoff`
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`, the list of what is not met or not built yet,
+and CI prints that list.
+
+## Other targets
+
+| target | does |
+|---|---|
+| `make views` | copies the views just built over the committed `cdl/`, `lef/` and `verilog/` |
+| `make extract` | `signoff extract` of every cell into `build/extracted/` |
+| `make ci-time` | the whole CI under `taskset -c 0,1`, with its wall time in `build/times.csv` |
+
+After a change to a description, run `make views` and commit the views with it, because
+signoff compares the committed views with fresh ones.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `birail/` | the package: row, rule table reader, descriptions, CDL, layout generator, Verilog |
+| `cells/` | descriptions |
+| `rules/sky130.toml` | the kit's rules that the generator uses, by the kit's rule names |
+| `cdl/`, `lef/`, `verilog/` | generated views, each naming its generator in its first line |
+| `signoff/` | the locked specification, the library's configuration and the pending list |
+| `benches/` | simulation decks |
+| `doc/` | row note, design review table, cell notes |
+| `tests/` | pytest; `tests/cases/` holds inputs written here |
