@@ -70,6 +70,7 @@ def run_ngspice(deck, folder):
 
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode}, see {log}")
+    # ngspice can exit 0 after aborting a transient, so the log is read too
     if "timestep too small" in text.lower():
         fail(f"ngspice aborted the transient (Timestep too small), see {log}")
     if "failed" in text:

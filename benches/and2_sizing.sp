@@ -1,4 +1,4 @@
-* birail__and2_1 seed sizing bench, corner ${CORNER}
+birail__and2_1 seed sizing bench, corner ${CORNER}
 
 * Models and cell
 .lib "${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice" ${SECTION}
@@ -34,7 +34,7 @@ Vb_n b_n 0 PULSE(0 {vdd} 6n 60p 60p 4.24n 10n)
 .save v(clk) v(y) v(y_n) i(vvpwr)
 .tran 5p 45.7n 0 5p
 
-* Delay from CLK to the rising output
+* CLK to rising output delay
 .meas tran delay_1 TRIG v(clk) VAL='vdd/2' RISE=2 TARG v(y_n) VAL='vdd/2' TD=7.5n RISE=1
 .meas tran delay_2 TRIG v(clk) VAL='vdd/2' RISE=3 TARG v(y_n) VAL='vdd/2' TD=12.5n RISE=1
 .meas tran delay_3 TRIG v(clk) VAL='vdd/2' RISE=4 TARG v(y_n) VAL='vdd/2' TD=17.5n RISE=1
