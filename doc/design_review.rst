@@ -74,12 +74,13 @@ that covers it.
        A to Y_N, which cannot be measured under ``precharge = "!CLK"``.
      - High
      - Every output is a positive function of CLK and the rail pins (for
-       AND2, Y = ``CLK & A & B`` and Y_N = ``CLK & (A_N | B_N)``). The
+       AND2, Y = ``CLK & A & B`` and Y_N = ``CLK & (B_N | A_N & B)``, see
+       case 3 below). The
        converter carries setup and hold on A against the rising edge of CLK
        and passes signoff and OpenSTA alone before it enters the block.
-     - The AND2 Verilog model uses the positive rail functions. The cover is
-       stage 3, listed in ``signoff/pending``, because signoff's logic check
-       of AND2 waits for Liberty.
+     - The AND2 Verilog model uses positive rail functions, and signoff's
+       logic check of it runs in CI from stage 1. Liberty and its arcs come
+       in stage 3 and are listed in ``signoff/pending`` until then.
    * - 6
      - CI over 60 minutes on 2 cores
      - The plan's budgets give about 44 CPU minutes of characterisation, 34
@@ -136,3 +137,45 @@ The corrected design is described in birail architecture (sections The row,
 Benches and figures, The net-transition estimate, The sizing loop, Rail
 balance, Sign-off and Budgets). A fault without its cover stays as a row in
 ``signoff/pending``, and the row is removed when the test named here exists.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised three more cases. Each was run in the
+shortest simulation we have, or is kept open until the part it concerns is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - Case
+     - Claim
+     - What we found
+     - State
+   * - 1
+     - NED measured with inputs that arrive 1.0 ns into precharge hides the
+       energy of ``z`` and ``n1``, which recharge only in a short overlap when
+       the inputs come from precharge gates on the same clock.
+     - Not simulated. It needs the vector bench with every ordered vector
+       pair, which does not exist yet.
+     - Open, listed in ``signoff/pending`` (``case:1``) for stage 2, where
+       the ordered pairs are also to be run with inputs from precharge gates.
+   * - 2
+     - Flip-flop hold taken with D_N rising as D falls is too short, because
+       D falling alone leaves no path from ``wt`` or ``wf`` to ``z``.
+     - Not simulated. The flip-flop is not drawn yet.
+     - Open, listed in ``signoff/pending`` (``case:2``). Hold is to be
+       characterised with the high rail falling and the other held low as
+       well as with the swap, and the longer kept.
+   * - 3
+     - AND2's Y_N written as ``CLK & (A_N | B_N)`` rises in Verilog before the
+       circuit can, and Liberty has no B to Y_N arc.
+     - Held. On the extracted AND2 at tt with (A,B) = 01, Y_N rose 159 ps
+       after B whether B came 300 ps or 800 ps after A_N (at ss 251 ps and
+       240 ps), so Y_N waits for B. Run: ``python3 benches/and2_late_b.py tt``
+       and ``ss``.
+     - Fixed. Y_N is ``CLK & (B_N | A_N & B)`` in the description and the
+       Verilog model, so Liberty will carry a B to Y_N arc. AO22's Y_N is to
+       be read from its drawn network in the same way (its row in
+       ``signoff/pending``).
