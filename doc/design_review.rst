@@ -174,7 +174,7 @@ built.
      - Held. On the extracted AND2 at tt with (A,B) = 01, Y_N rose 159 ps
        after B whether B came 300 ps or 800 ps after A_N (at ss 251 ps and
        240 ps), so Y_N waits for B. Run: ``python3 benches/and2_late_b.py tt``
-       and ``ss``.
+       and ``ss`` at commit 044f54c, after ``make extract``.
      - Fixed. Y_N is ``CLK & (B_N | A_N & B)`` in the description and the
        Verilog model, so Liberty will carry a B to Y_N arc. AO22's Y_N is to
        be read from its drawn network in the same way (its row in
