@@ -83,3 +83,14 @@ def test_tap_and_fill():
     assert draw(cell.load("tap"), table).width == 0.96
     for sites in (1, 2, 4):
         assert draw(cell.load(f"fill{sites}"), table).width == sites * 0.48
+
+
+def test_generator_reads_rule_table():
+    values = {name: rules.table()[name] for name in rules.USED}
+    values["m1.2"] = 0.15          # the row's track pitch leaves exactly 0.14 um between wires
+    with pytest.raises(LayoutError, match="metal1 spacing"):
+        draw(and2(), rules.Rules(values, "case"))
+    values = {name: rules.table()[name] for name in rules.USED}
+    values["licon.11"] = 0.09      # a contact 0.24 um from a gate centre keeps 0.08 um
+    with pytest.raises(LayoutError, match="licon.11"):
+        draw(and2(), rules.Rules(values, "case"))

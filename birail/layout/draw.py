@@ -1,5 +1,6 @@
 """Shapes of a cell, from its description, the rule table and the row."""
 
+import copy
 import math
 from dataclasses import dataclass, field
 
@@ -7,20 +8,36 @@ from birail import row
 from birail.layout import stick
 from birail.layout.geometry import Rect, distance, microns, rect, spacing_faults, units
 
-HALF = 0.085                  # half a contact or mcon
-PAD_POLY = (0.135, 0.165)     # half width and half height of a poly pad
-WIRE = (0.145, 0.115)         # met1 beyond an mcon centre: along and across a wire
-DIFF_END = 0.125              # diffusion beyond a contact centre
-GATE_REACH = 0.325            # diffusion beyond a gate centre (half length plus poly.7)
-LICON_PITCH = 0.34
-LICON_EDGE = 0.06             # diffusion enclosure of a contact, vertical
-LICON_TOP_N = row.NSTRIP[1] - LICON_EDGE
-LICON_BOTTOM_P = row.PSTRIP[0] + LICON_EDGE
 GAP_PAD_TRACK = 4
 RAILS = {"VGND": 0.0, "VPWR": row.HEIGHT}
-LI_SPACE = 0.17
-SPACES = {"locali": 0.17, "metal1": 0.14, "poly": 0.21, "ndiff": 0.27, "pdiff": 0.27,
-          "viali": 0.19, "licon": 0.17}
+
+
+class Dims:
+    """Drawn sizes, each from the rule it rests on."""
+
+    def __init__(self, rules):
+        contact = rules["licon.1"] / 2
+        self.half = contact                                            # half a licon
+        self.mcon = rules["ct.1"] / 2
+        self.pad_poly = (contact + rules["licon.8"], contact + rules["licon.8a"])
+        self.pad_li = contact + rules["li.5"]                          # half height of a pad's li1
+        self.li_end = rules["li.5"]
+        self.wire = (self.mcon + rules["m1.5"], self.mcon + rules["m1.4"])
+        self.diff_end = contact + rules["licon.5a"]
+        self.gate = rules["poly.1a"] / 2
+        self.gate_reach = self.gate + rules["poly.7"]
+        self.licon_pitch = rules["licon.1"] + rules["licon.2"]
+        self.licon_edge = rules["licon.5c"]
+        self.endcap = rules["poly.8"]
+        self.pad_to_diff = rules["licon.14"]
+        self.poly_to_diff = rules["poly.4"]
+        self.spaces = {"locali": rules["li.3"], "metal1": rules["m1.2"], "poly": rules["poly.2"],
+                       "ndiff": rules["difftap.3"], "pdiff": rules["difftap.3"],
+                       "viali": rules["ct.2"], "licon": rules["licon.2"]}
+        if row.LANE - self.gate - contact < rules["licon.11"] - 1e-9:
+            raise LayoutError("lanes too close for a diffusion contact beside a gate (licon.11)")
+        if round(row.GATE_LENGTH, 4) != rules["poly.1a"]:
+            raise LayoutError("the row's gate length differs from poly.1a")
 
 
 class LayoutError(Exception):
@@ -51,6 +68,7 @@ class Layout:
     properties: dict = field(default_factory=dict)
     lanes: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
+    dims: object = None
 
     def add(self, layer, x0, y0, x1, y1, net=""):
         self.shapes.append(rect(layer, x0, y0, x1, y1, net))
@@ -70,6 +88,7 @@ def _sites(width):
 
 
 def _frame(layout, cell):
+    d = layout.dims
     width = layout.width
     top = row.HEIGHT
     half_rail = row.RAIL_WIDTH / 2
@@ -82,12 +101,12 @@ def _frame(layout, cell):
         layout.add("locali", 0, y - half_li, width, y + half_li, net)
         for column in range(_sites(width)):
             x = row.grid_x(column)
-            layout.add("viali", x - HALF, y - HALF, x + HALF, y + HALF, net)
+            layout.add("viali", x - d.mcon, y - d.mcon, x + d.mcon, y + d.mcon, net)
     for net, layer, y, column, use in (("VGND", "metal1", 0.0, 0, "ground"), ("VPWR", "metal1", top, 0, "power"),
-                                       ("VNB", "pwell", HALF, 1, "ground"), ("VPB", "nwell", top, 1, "power")):
+                                       ("VNB", "pwell", d.half, 1, "ground"), ("VPB", "nwell", top, 1, "power")):
         x = row.grid_x(min(column, _sites(width) - 1))
         if net in cell.ports:
-            layout.labels.append((net, layer, rect(layer, x - HALF, y - HALF, x + HALF, y + HALF),
+            layout.labels.append((net, layer, rect(layer, x - d.half, y - d.half, x + d.half, y + d.half),
                                   cell.ports.index(net) + 1, "bidirectional", use))
     layout.properties.update({
         "LEFsite": row.SITE,
@@ -108,9 +127,11 @@ def _devices(cell):
 def draw(cell, rules, widths=None):
     """Every shape of the cell; widths overrides device widths by name."""
     if widths:
+        cell = copy.copy(cell)
         cell.widths = dict(widths)
+    d = Dims(rules)
     if cell.kind in ("tap", "fill"):
-        return _draw_plain(cell, rules)
+        return _draw_plain(cell, rules, d)
     faults = []
     placed = _devices(cell)
     spec = cell.layout
@@ -146,8 +167,8 @@ def draw(cell, rules, widths=None):
 
     count = len(strips["n"])
     last = max(i for i in range(count) if strips["n"][i].kind != "empty" or strips["p"][i].kind != "empty")
-    width = max(_sites(row.lane_x(last) + DIFF_END + row.EDGE_CLEARANCE), cell.sites) * row.SITE_WIDTH
-    layout = Layout(cell.name, round(width, 4))
+    width = max(_sites(row.lane_x(last) + d.diff_end + row.EDGE_CLEARANCE), cell.sites) * row.SITE_WIDTH
+    layout = Layout(cell.name, round(width, 4), dims=d)
     layout.lanes = strips
     _frame(layout, cell)
 
@@ -163,7 +184,7 @@ def draw(cell, rules, widths=None):
             for index in range(first, last_lane + 1):
                 lane = strips[key][index]
                 x = row.lane_x(index)
-                reach = GATE_REACH if lane.kind == "gate" else DIFF_END
+                reach = d.gate_reach if lane.kind == "gate" else d.diff_end
                 low, high = _strip(key, lane.height)
                 layout.add(layer, x - reach, low, x + reach, high, f"{key}run{lane.run}")
 
@@ -173,12 +194,12 @@ def draw(cell, rules, widths=None):
             if lane.kind != "contact":
                 continue
             x = row.lane_x(index)
-            squares = _licons(key, lane.height)
+            squares = _licons(key, lane.height, d)
             if not squares:
                 raise LayoutError(f"{cell.source}: no room for a contact at {key} lane {index}")
             for y in squares:
-                layout.add("ndc" if key == "n" else "pdc", x - HALF, y - HALF, x + HALF, y + HALF, lane.net)
-            low, high = min(squares) - HALF - 0.08, max(squares) + HALF + 0.08
+                layout.add("ndc" if key == "n" else "pdc", x - d.half, y - d.half, x + d.half, y + d.half, lane.net)
+            low, high = min(squares) - d.half - d.li_end, max(squares) + d.half + d.li_end
             term = Terminal(lane.net, index, low, high, "contact", key)
             if lane.net in RAILS:
                 rail = RAILS[lane.net]
@@ -215,30 +236,29 @@ def draw(cell, rules, widths=None):
             if lane.kind != "gate":
                 continue
             d_low, d_high = _strip(key, lane.height)
+            low = min(low, d_low - d.endcap)
+            high = max(high, d_high + d.endcap)
             if key == "n":
-                low = min(low, d_low - 0.13)
-                high = max(high, d_high + 0.13)
-                if pad - HALF < d_high + 0.19 - 1e-9:
+                if pad - d.half < d_high + d.pad_to_diff - 1e-9:
                     raise LayoutError(f"{cell.source}: pad of {lane.device} too near its diffusion")
             else:
-                low = min(low, d_low - 0.13)
-                high = max(high, d_high + 0.13)
-                if pad + HALF > d_low - 0.19 + 1e-9:
+                if pad + d.half > d_low - d.pad_to_diff + 1e-9:
                     raise LayoutError(f"{cell.source}: pad of {lane.device} too near its diffusion")
         for key in ("n", "p"):
             other = strips[key]
             if other[index].kind == "gate":
                 continue
             s_low, s_high = row.NSTRIP if key == "n" else row.PSTRIP
-            overlaps = pad + PAD_POLY[1] > s_low - 0.075 and pad - PAD_POLY[1] < s_high + 0.075
+            overlaps = pad + d.pad_poly[1] > s_low - d.poly_to_diff and pad - d.pad_poly[1] < s_high + d.poly_to_diff
             near = [other[i] for i in range(max(0, index - 1), min(count, index + 2))]
             if overlaps and any(lane.kind != "empty" for lane in near):
                 raise LayoutError(f"{cell.source}: pad at lane {index} lies on {key} diffusion")
         net = gates[0].net
-        layout.add("poly", x - 0.075, low, x + 0.075, high, f"poly{index}")
-        layout.add("poly", x - PAD_POLY[0], pad - PAD_POLY[1], x + PAD_POLY[0], pad + PAD_POLY[1], f"poly{index}")
-        layout.add("pc", x - HALF, pad - HALF, x + HALF, pad + HALF, net)
-        term = Terminal(net, index, pad - 0.165, pad + 0.165, "pad")
+        layout.add("poly", x - d.gate, low, x + d.gate, high, f"poly{index}")
+        layout.add("poly", x - d.pad_poly[0], pad - d.pad_poly[1], x + d.pad_poly[0], pad + d.pad_poly[1],
+                   f"poly{index}")
+        layout.add("pc", x - d.half, pad - d.half, x + d.half, pad + d.half, net)
+        term = Terminal(net, index, pad - d.pad_li, pad + d.pad_li, "pad")
         if net in RAILS:
             term.cover(RAILS[net], RAILS[net])
         terminals.append(term)
@@ -250,8 +270,8 @@ def draw(cell, rules, widths=None):
         b = strips["n"][second.lane] if strips["n"][second.lane].kind == "gate" else strips["p"][second.lane]
         if a.device == b.device and second.lane - first.lane == 2:
             y = (first.low + first.high) / 2
-            layout.add("locali", row.lane_x(first.lane) - HALF, y - HALF,
-                       row.lane_x(second.lane) + HALF, y + HALF, a.net)
+            layout.add("locali", row.lane_x(first.lane) - d.half, y - d.half,
+                       row.lane_x(second.lane) + d.half, y + d.half, a.net)
 
     # MET1 ROUTES
     for net, segments in spec.get("route", {}).items():
@@ -267,24 +287,24 @@ def draw(cell, rules, widths=None):
                 term = _terminal(terminals, net, index, y)
                 if term is None:
                     raise LayoutError(f"{cell.source}: {net} has nothing at lane {index} to reach track {track}")
-                term.cover(y - HALF, y + HALF)
+                term.cover(y - d.mcon, y + d.mcon)
                 x = row.lane_x(index)
-                layout.add("viali", x - HALF, y - HALF, x + HALF, y + HALF, net)
+                layout.add("viali", x - d.mcon, y - d.mcon, x + d.mcon, y + d.mcon, net)
             x0, x1 = row.lane_x(min(lanes)), row.lane_x(max(lanes))
-            layout.add("metal1", x0 - WIRE[0], y - WIRE[1], x1 + WIRE[0], y + WIRE[1], net)
+            layout.add("metal1", x0 - d.wire[0], y - d.wire[1], x1 + d.wire[0], y + d.wire[1], net)
 
     _pins(layout, cell, terminals, spec.get("pins", {}), mapping)
     for term in terminals:
         x = row.lane_x(term.lane)
-        layout.add("locali", x - HALF, term.low, x + HALF, term.high, term.net)
+        layout.add("locali", x - d.half, term.low, x + d.half, term.high, term.net)
     # Neighbouring bars of one net would leave a notch, so they are bridged.
     for first in terminals:
         for second in terminals:
             if first.net == second.net and second.lane == first.lane + 1:
                 low, high = max(first.low, second.low), min(first.high, second.high)
                 if high > low:
-                    layout.add("locali", row.lane_x(first.lane) - HALF, low,
-                               row.lane_x(second.lane) + HALF, high, first.net)
+                    layout.add("locali", row.lane_x(first.lane) - d.half, low,
+                               row.lane_x(second.lane) + d.half, high, first.net)
 
     layout.labels.sort(key=lambda label: label[3])
     faults = check(layout)
@@ -299,21 +319,21 @@ def _strip(key, height):
     return round(row.PSTRIP[1] - height, 4), row.PSTRIP[1]
 
 
-def _licons(key, height):
+def _licons(key, height, d):
     low, high = _strip(key, height)
     squares = []
     if key == "n":
-        top = min(high - LICON_EDGE, LICON_TOP_N)
-        y = low + LICON_EDGE + HALF
-        while y + HALF <= top + 1e-9:
+        top = high - d.licon_edge
+        y = low + d.licon_edge + d.half
+        while y + d.half <= top + 1e-9:
             squares.append(round(y, 4))
-            y += LICON_PITCH
+            y += d.licon_pitch
     else:
-        bottom = max(low + LICON_EDGE, LICON_BOTTOM_P)
-        y = high - LICON_EDGE - HALF
-        while y - HALF >= bottom - 1e-9:
+        bottom = low + d.licon_edge
+        y = high - d.licon_edge - d.half
+        while y - d.half >= bottom - 1e-9:
             squares.append(round(y, 4))
-            y -= LICON_PITCH
+            y -= d.licon_pitch
     return squares
 
 
@@ -325,6 +345,7 @@ def _terminal(terminals, net, lane, y):
 
 
 def _pins(layout, cell, terminals, chosen, mapping):
+    d = layout.dims
     order = (4, 3, 5, 2, 6, 1, 7)
     metal = [s for s in layout.shapes if s.layer == "metal1"]
     for port in cell.inputs + cell.outputs:
@@ -335,7 +356,7 @@ def _pins(layout, cell, terminals, chosen, mapping):
             if term is None:
                 raise LayoutError(f"{cell.source}: pin {port} has nothing at lane {lane}")
             y = row.track_y(track)
-            term.cover(y - HALF, y + HALF)
+            term.cover(y - d.mcon, y + d.mcon)
             candidates = [(mapping[lane], track)]
         else:
             for term in terminals:
@@ -344,29 +365,24 @@ def _pins(layout, cell, terminals, chosen, mapping):
         spot = None
         for lane, track in candidates:
             x, y = row.lane_x(lane), row.track_y(track)
-            covered = any(t.net == port and t.lane == lane and t.low <= y - HALF and t.high >= y + HALF
+            covered = any(t.net == port and t.lane == lane and t.low <= y - d.mcon and t.high >= y + d.mcon
                           for t in terminals)
             if not covered or not row.on_grid(x):
                 continue
             if any(v.layer == "viali" and v.x0 <= units(x) <= v.x1 and v.y0 <= units(y) <= v.y1
                    for v in layout.shapes):
                 continue
-            access = rect("metal1", x - WIRE[0], y - WIRE[1], x + WIRE[0], y + WIRE[1], port)
-            if all(s.net == port or _apart(access, s, 0.14) for s in metal):
+            access = rect("metal1", x - d.wire[0], y - d.wire[1], x + d.wire[0], y + d.wire[1], port)
+            if all(s.net == port or distance(access, s) >= units(d.spaces["metal1"]) for s in metal):
                 spot = (lane, track, x, y)
                 break
         if spot is None:
             raise LayoutError(f"{cell.source}: pin {port} covers no free track crossing of the grid")
         lane, track, x, y = spot
         use = "input" if port in cell.inputs else "output"
-        layout.labels.append((port, "locali", rect("locali", x - HALF, y - HALF, x + HALF, y + HALF),
+        layout.labels.append((port, "locali", rect("locali", x - d.mcon, y - d.mcon, x + d.mcon, y + d.mcon),
                               cell.ports.index(port) + 1, use, "signal"))
         layout.pins[port] = (lane, track)
-
-
-def _apart(first, second, space):
-    from birail.layout.geometry import distance
-    return distance(first, second) >= units(space) - 1e-9
 
 
 def _groups(shapes):
@@ -430,7 +446,7 @@ def check(layout):
         if layer in ("ndc", "pdc", "pc"):
             layer = "licon"
         layers.setdefault(layer, []).append(shape)
-    for layer, space in SPACES.items():
+    for layer, space in layout.dims.spaces.items():
         shapes = layers.get(layer, [])
         groups = _groups(shapes)
         tagged = [Rect(s.layer, s.x0, s.y0, s.x1, s.y1, f"g{g}") for s, g in zip(shapes, groups)]
@@ -449,16 +465,16 @@ def check(layout):
     width = units(layout.width)
     for shape in layout.shapes:
         if shape.layer in ("locali", "metal1") and shape.net not in RAILS:
-            limit = units(SPACES[shape.layer] / 2)
+            limit = units(layout.dims.spaces[shape.layer] / 2)
             if shape.x0 < limit or shape.x1 > width - limit:
                 faults.append(f"{shape.layer} of {shape.net} too near the cell edge at {shape.um()}")
     return faults
 
 
-def _draw_plain(cell, rules):
+def _draw_plain(cell, rules, d):
     """Tap and fill cells: rails, wells and, for the tap, the two ties."""
     sites = cell.sites or 1
-    layout = Layout(cell.name, round(sites * row.SITE_WIDTH, 4))
+    layout = Layout(cell.name, round(sites * row.SITE_WIDTH, 4), dims=d)
     _frame(layout, cell)
     if cell.kind == "tap":
         x0, x1 = row.EDGE_CLEARANCE, layout.width - row.EDGE_CLEARANCE
@@ -471,9 +487,10 @@ def _draw_plain(cell, rules):
                 ("nsd", "nsc", "VPWR", row.PSTRIP[1] - tie)):
             layout.add(layer, x0, low, x1, low + tie, net)
             y = low + tie / 2
-            layout.add(contact, x - HALF, y - HALF, x + HALF, y + HALF, net)
+            layout.add(contact, x - d.half, y - d.half, x + d.half, y + d.half, net)
             rail = RAILS[net]
-            layout.add("locali", x - HALF, min(rail, y - HALF - 0.08), x + HALF, max(rail, y + HALF + 0.08), net)
+            layout.add("locali", x - d.half, min(rail, y - d.half - d.li_end), x + d.half,
+                       max(rail, y + d.half + d.li_end), net)
     layout.labels.sort(key=lambda label: label[3])
     faults = check(layout)
     if faults:
