@@ -93,8 +93,15 @@ class Cell:
 
 
 def fingers(width, placements=1):
-    """Finger widths of a device placed `placements` times in its strip."""
+    """Finger widths of a device placed `placements` times in its strip.
+
+    The count is ceil(W / finger maximum), raised by one where it would be
+    even and the fingers stay at or above the floor, because a placement
+    with an odd count keeps its drain and source on the sides drawn.
+    """
     per = math.ceil(round(width / (placements * row.FINGER_MAX), 9))
+    if per % 2 == 0 and width / (placements * (per + 1)) >= row.FINGER_MIN - 1e-9:
+        per += 1
     count = per * placements
     steps = round(width / 0.005)
     base, extra = divmod(steps, count)

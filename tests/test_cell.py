@@ -39,7 +39,10 @@ def test_finger_floor_after_folding():
 def test_fingers_at_strip_edge():
     assert cell.fingers(0.84) == [0.84]
     assert cell.fingers(0.85) == [0.425, 0.425]
+    assert cell.fingers(1.25) == [0.625, 0.625]
+    assert cell.fingers(1.26) == [0.42, 0.42, 0.42]
     assert cell.fingers(1.7) == [0.57, 0.565, 0.565]
+    assert cell.fingers(3.0) == [0.6] * 5
     assert cell.fingers(1.68, placements=2) == [0.84, 0.84]
 
 

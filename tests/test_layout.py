@@ -16,14 +16,18 @@ def gate_lanes(layout, device):
 def test_finger_count():
     table = rules.table()
     assert gate_lanes(draw(and2(), table, {"MNa": 0.84}), "MNa") == 1
+    assert gate_lanes(draw(and2(), table, {"MNa": 1.26}), "MNa") == 3
     assert gate_lanes(draw(and2(), table, {"MNa": 1.70}), "MNa") == 3
     # the footer is placed twice, so 1.68 um is two 0.84 um fingers
     assert gate_lanes(draw(and2(), table), "MNfoot") == 2
 
 
 def test_even_fingers_refused():
+    # 0.85 to 1.25 um at one placement folds only into two fingers
     with pytest.raises(LayoutError, match="MNa needs 2 fingers"):
         draw(and2(), rules.table(), {"MNa": 0.85})
+    with pytest.raises(LayoutError, match="MNa needs 2 fingers"):
+        draw(and2(), rules.table(), {"MNa": 1.25})
 
 
 def test_finger_under_floor_refused():
