@@ -1,6 +1,4 @@
 import argparse
-import re
-import string
 import sys
 from pathlib import Path
 

@@ -71,7 +71,3 @@ def spacing_faults(shapes, layer, space):
                 faults.append((first, second, microns(gap)))
     return faults
 
-
-def width_faults(shapes, layer, least):
-    limit = units(least)
-    return [s for s in shapes if s.layer == layer and s.width < limit]
