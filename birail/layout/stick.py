@@ -93,7 +93,9 @@ def expand(strips, widths_of):
                     if finger < extra:
                         result[strip].append(Lane(nets[finger % 2], "contact", nets[finger % 2]))
             else:
-                filler = EMPTY if lane.kind == "empty" else SPACER
+                following = lanes[index + 1] if index + 1 < count else None
+                ends = lane.kind == "empty" or following is None or following.kind == "empty"
+                filler = EMPTY if ends else SPACER
                 result[strip].append(lane)
                 for _ in range(2 * extra):
                     result[strip].append(Lane(filler, "empty" if filler == EMPTY else "spacer"))
