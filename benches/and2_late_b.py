@@ -18,9 +18,7 @@ def main():
     folder = RUNS / corner
     folder.mkdir(parents=True, exist_ok=True)
 
-    # the sizing bench writes the deck from its own template
-    sizing.TEMPLATE = TEMPLATE
-    deck = sizing.write_deck(corner, folder)
+    deck = sizing.write_deck(corner, folder, TEMPLATE)
     text, log = sizing.run_ngspice(deck, folder)
     found = {m.group(1).lower(): m.group(2) for m in map(sizing.MEASUREMENT.match, text.splitlines()) if m}
     values = {}

@@ -30,7 +30,7 @@ def fail(message):
     sys.exit(f"and2_sizing: {message}")
 
 
-def write_deck(corner, folder):
+def write_deck(corner, folder, template=TEMPLATE):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         fail("PDK_ROOT is not set")
@@ -42,7 +42,7 @@ def write_deck(corner, folder):
              "'signoff extract signoff/birail.toml birail__and2_1' first")
 
     settings = CORNERS[corner]
-    deck = string.Template(TEMPLATE.read_text()).substitute(
+    deck = string.Template(template.read_text()).substitute(
         CORNER=corner,
         PDK_ROOT=pdk_root,
         SECTION=settings["section"],
@@ -50,7 +50,7 @@ def write_deck(corner, folder):
         VDD=settings["vdd"],
         TEMP=settings["temp"],
     )
-    path = folder / "and2_sizing.sp"
+    path = folder / template.name
     path.write_text(deck)
     return path
 

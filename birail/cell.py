@@ -217,12 +217,22 @@ def check(cell):
         for net in (device.drain, device.source):
             if net in cell.inputs:
                 _fail(source, f"device {device.name}: input {net} drives a diffusion")
-        for width in cell.fingers(device):
-            if width < row.FINGER_MIN - 1e-9:
-                _fail(source, f"device {device.name}: finger of {width} um under the "
-                      f"{row.FINGER_MIN} um model floor")
+    for fault in finger_faults(cell):
+        _fail(source, fault)
     # A net with one terminal is legal: it is a stub, not an error.
     return cell
+
+
+def finger_faults(cell):
+    """Fingers under the model floor, at the cell's current widths."""
+    faults = []
+    for device in cell.devices:
+        for width in cell.fingers(device):
+            if width < row.FINGER_MIN - 1e-9:
+                faults.append(f"device {device.name}: finger of {width} um under the "
+                              f"{row.FINGER_MIN} um model floor")
+                break
+    return faults
 
 
 def load(name):

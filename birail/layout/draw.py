@@ -4,7 +4,7 @@ import copy
 import math
 from dataclasses import dataclass, field
 
-from birail import row
+from birail import cell as cells, row
 from birail.layout import stick
 from birail.layout.geometry import Rect, distance, microns, rect, spacing_faults, units
 
@@ -144,11 +144,9 @@ def draw(cell, rules, widths=None):
         strips, mapping = stick.expand(strips, lambda name: fingers[name])
     except stick.StickError as error:
         raise LayoutError(f"{cell.source}: {error}") from None
-    for device, widths_of in fingers.items():
-        for width in widths_of:
-            if width < row.FINGER_MIN - 1e-9:
-                raise LayoutError(f"{cell.source}: {device} has a {width} um finger, under "
-                                  f"the {row.FINGER_MIN} um model floor")
+    floor = cells.finger_faults(cell)
+    if floor:
+        raise LayoutError(f"{cell.source}: " + "; ".join(floor))
     for key in ("n", "p"):
         queue = {name: list(fingers[name]) for name in placed}
         for lane in strips[key]:
