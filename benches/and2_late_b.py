@@ -10,6 +10,25 @@ RUNS = sizing.ROOT / "build" / "and2_late_b"
 NAMES = ("a_n_1", "b_1", "y_n_1", "a_n_2", "b_2", "y_n_2", "y_peak")
 
 
+def read_measurements(text, log):
+    found = {m.group(1).lower(): m.group(2) for m in map(sizing.MEASUREMENT.match, text.splitlines()) if m}
+    values = {}
+    for name in NAMES:
+        try:
+            values[name] = float(found[name])
+        except (KeyError, ValueError):
+            sizing.fail(f"measurement {name} missing or unreadable, see {log}")
+    return values
+
+
+def check_outputs(values, vdd):
+    if values["y_peak"] > 0.1 * vdd:
+        sizing.fail(f"Y rose to {values['y_peak']:.3f} V for (A,B) = 01")
+    for cycle in (1, 2):
+        if values[f"y_n_{cycle}"] <= values[f"b_{cycle}"]:
+            sizing.fail(f"Y_N does not wait for B in cycle {cycle}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Y_N of birail__and2_1 when B arrives after A_N")
     parser.add_argument("corner", choices=sorted(sizing.CORNERS))
@@ -20,24 +39,16 @@ def main():
 
     deck = sizing.write_deck(corner, folder, TEMPLATE)
     text, log = sizing.run_ngspice(deck, folder)
-    found = {m.group(1).lower(): m.group(2) for m in map(sizing.MEASUREMENT.match, text.splitlines()) if m}
-    values = {}
-    for name in NAMES:
-        try:
-            values[name] = float(found[name])
-        except (KeyError, ValueError):
-            sizing.fail(f"measurement {name} missing or unreadable, see {log}")
+    values = read_measurements(text, log)
 
-    if values["y_peak"] > 0.1 * settings["vdd"]:
-        sizing.fail(f"Y rose to {values['y_peak']:.3f} V for (A,B) = 01")
     for cycle in (1, 2):
         lead = (values[f"b_{cycle}"] - values[f"a_n_{cycle}"]) * 1e12
         after_b = (values[f"y_n_{cycle}"] - values[f"b_{cycle}"]) * 1e12
         after_a_n = (values[f"y_n_{cycle}"] - values[f"a_n_{cycle}"]) * 1e12
         print(f"cycle {cycle}: B {lead:.0f} ps after A_N; Y_N rises {after_a_n:.1f} ps after A_N "
               f"and {after_b:.1f} ps after B")
-    print("Y_N waits for B" if values["y_n_1"] > values["b_1"] and values["y_n_2"] > values["b_2"]
-          else "Y_N rises before B")
+    check_outputs(values, settings["vdd"])
+    print("Y_N waits for B")
 
 
 if __name__ == "__main__":

@@ -38,7 +38,6 @@ Vb b 0 PWL(0 0 3.0n 0 3.06n {vdd} 5.3n {vdd} 5.36n 0 8.5n 0 8.56n {vdd} 10.3n {v
 
 .control
 set num_threads=1
-run
 .endc
 
 .end

@@ -129,6 +129,16 @@ def summarise(values):
             {vector: statistics.fmean(runs) for vector, runs in energies.items()})
 
 
+def figures(delay, energy):
+    return {
+        "delay_worst_ps": max(delay.values()),
+        "delay_least_ps": min(delay.values()),
+        "energy_mean_fj": statistics.fmean(energy.values()),
+        "energy_max_fj": max(energy.values()),
+        "energy_min_fj": min(energy.values()),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="Delay and VPWR energy of birail__and2_1 at its seed widths")
@@ -144,6 +154,7 @@ def main():
     values = read_measurements(text, log)
     idle_peak = check_outputs(values, settings["vdd"])
     delay, energy = summarise(values)
+    summary = figures(delay, energy)
 
     print(f"birail__and2_1 at {corner} ({settings['vdd']} V, "
           f"{settings['temp']} C), extracted netlist, seed widths")
@@ -152,11 +163,11 @@ def main():
         output = "Y" if vector == "11" else "Y_N"
         print(f"{vector}      {delay[vector]:8.1f}  {energy[vector]:9.2f}  "
               f"({output} rises)")
-    print(f"delay_worst_ps = {max(delay.values()):.1f}")
-    print(f"delay_least_ps = {min(delay.values()):.1f}")
-    print(f"energy_mean_fj = {statistics.fmean(energy.values()):.2f}")
-    print(f"energy_max_fj = {max(energy.values()):.2f}")
-    print(f"energy_min_fj = {min(energy.values()):.2f}")
+    print(f"delay_worst_ps = {summary['delay_worst_ps']:.1f}")
+    print(f"delay_least_ps = {summary['delay_least_ps']:.1f}")
+    print(f"energy_mean_fj = {summary['energy_mean_fj']:.2f}")
+    print(f"energy_max_fj = {summary['energy_max_fj']:.2f}")
+    print(f"energy_min_fj = {summary['energy_min_fj']:.2f}")
     print(f"idle_output_peak_mv = {idle_peak * 1e3:.1f}")
     print("Energy is drawn from the cell's own VPWR supply only. "
           "Pin energy (inputs and clock) is not included.")
