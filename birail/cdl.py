@@ -1,10 +1,6 @@
-"""Schematics (CDL) from cell descriptions, never from layout."""
-
 from pathlib import Path
 
-from birail import cell as cells
-
-ROOT = Path(__file__).resolve().parent.parent
+from birail import row
 
 
 def text(cell, widths=None, name=None):
@@ -20,7 +16,7 @@ def text(cell, widths=None, name=None):
     for device in cell.devices:
         width = widths.get(device.name, cell.width(device))
         lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
-                     f"{device.model} w={width:g} l=0.15")
+                     f"{device.model} w={width:g} l={row.GATE_LENGTH:g}")
     if cell.kind == "tap":
         lines.append("* the wells are tied to the rails inside the cell and have no pins")
     lines.append(f".ENDS {name}")
@@ -33,9 +29,3 @@ def write(cell, folder, widths=None, name=None):
     path = folder / f"{name or cell.name}.cdl"
     path.write_text(text(cell, widths, name))
     return path
-
-
-if __name__ == "__main__":
-    import sys
-    for short in sys.argv[1:]:
-        print(write(cells.load(short), ROOT / "cdl"))

@@ -1,5 +1,3 @@
-"""Cell descriptions (cells/*.toml): reader and checker."""
-
 import math
 import re
 import tomllib
@@ -13,7 +11,6 @@ CELLS = ROOT / "cells"
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 BULK = {"nfet": "VNB", "pfet": "VPB"}
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 GRID = 0.01
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 

@@ -1,5 +1,3 @@
-"""Command line: birail views | extract | times."""
-
 import argparse
 import shutil
 import subprocess
@@ -7,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from birail import cdl, cell as cells, rules, verilog
+from birail import cdl, cell as cells, row, rules, verilog
 from birail.layout import LayoutError, draw, magic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,12 +23,6 @@ def _time(stage, name, start):
         log.write(f"{stage},{name},{time.monotonic() - start:.2f}\n")
 
 
-def _lef_header(path, cell):
-    body = path.read_text()
-    path.write_text(f"# {cell.name}: written by Magic's lef write through birail.layout "
-                    f"from cells/{cell.source.name}\n" + body)
-
-
 def views(names):
     table = rules.table()
     chosen = [cells.load(name) for name in names] if names else cells.library()
@@ -39,10 +31,12 @@ def views(names):
         cdl.write(cell, BUILD / "cdl")
         layout = draw(cell, table)
         magic.write_mag(layout, BUILD / "mag")
-        _lef_header(magic.write_lef(cell.name, BUILD / "mag", BUILD / "lef"), cell)
+        header = (f"# {cell.name}: written by Magic's lef write through birail.layout "
+                  f"from cells/{cell.source.name}")
+        magic.write_lef(cell.name, BUILD / "mag", BUILD / "lef", header)
         if cell.kind in ("precharge", "static"):
             verilog.write(cell, BUILD / "verilog")
-        print(f"{cell.name}: {layout.width} x 3.33 um, pins {layout.pins}")
+        print(f"{cell.name}: {layout.width} x {row.HEIGHT} um, pins {layout.pins}")
         _time("views", cell.name, start)
 
 

@@ -1,5 +1,3 @@
-"""The birail row. Every number here is also in doc/row.rst, and nowhere else."""
-
 SITE = "birail_site"
 SITE_WIDTH = 0.48
 HEIGHT = 3.33
@@ -9,6 +7,7 @@ TRACK_OFFSET = 0.185
 TRACK_PITCH = 0.37
 TRACKS = 9
 FREE_TRACKS = tuple(range(1, 8))      # 0 and 8 lie under the rails
+GAP_PAD_TRACK = 4                     # poly pads between the strips
 
 # VERTICAL GRID (li1 pins, met2)
 GRID_OFFSET = 0.24
@@ -36,10 +35,6 @@ GATE_LENGTH = 0.15
 LANE = 0.24                           # gates and contacts sit on lanes
 FIRST_LANE = 0.72                     # x of lane 0, a site centre
 
-# TAPS
-TAP_PITCH = 14.0                      # checkerboard pitch used by tapcell
-TAP_REACH = 15.0                      # largest distance from a device to its tap
-
 
 def track_y(track):
     if not 0 <= track < TRACKS:
@@ -60,26 +55,63 @@ def on_grid(x):
     return abs(steps - round(steps)) < 1e-6
 
 
+def tap_height(rules):
+    """Height of the tap diffusion under one contact."""
+    return rules["licon.1"] + 2 * rules["licon.7"]
+
+
 def check(rules):
-    """Fail where a row number breaks the rule table."""
+    """Row numbers that break the rule table, as sentences."""
     problems = []
-    implant = rules["nsd.5a"] + rules["nsd.2"] / 2
-    if EDGE_CLEARANCE < implant - 1e-9:
-        problems.append(f"edge clearance {EDGE_CLEARANCE} under {implant} (nsd.5a + nsd.2 / 2)")
+    slack = 1e-9
+    contact_diffusion = rules["licon.1"] + 2 * rules["licon.5a"]
+
+    # IMPLANTS AND DIFFUSION
+    for implant in ("nsd", "psd"):
+        reach = rules[f"{implant}.5a"] + rules[f"{implant}.2"] / 2
+        if EDGE_CLEARANCE < reach - slack:
+            problems.append(f"edge clearance {EDGE_CLEARANCE} um is under {reach:.3f} um "
+                            f"({implant}.5a and half {implant}.2)")
+        narrowest = min(FINGER_MIN, contact_diffusion) + 2 * rules[f"{implant}.5a"]
+        if narrowest < rules[f"{implant}.1"] - slack:
+            problems.append(f"the implant around the narrowest diffusion is {narrowest:.3f} um "
+                            f"wide, under {implant}.1")
+    if min(FINGER_MIN, contact_diffusion) < rules["difftap.1"] - slack:
+        problems.append("the narrowest diffusion is under difftap.1")
+
+    # STRIPS
     for name, (low, high) in (("n", NSTRIP), ("p", PSTRIP)):
-        if high - low < FINGER_MAX - 1e-9:
-            problems.append(f"{name} strip {high - low:.3f} um holds no {FINGER_MAX} um finger")
-    if NSTRIP[0] < EDGE_CLEARANCE - 1e-9 or PSTRIP[1] > HEIGHT - EDGE_CLEARANCE + 1e-9:
+        if high - low < FINGER_MAX - slack:
+            problems.append(f"the {name} strip of {high - low:.3f} um holds no {FINGER_MAX} um finger")
+    if NSTRIP[0] < EDGE_CLEARANCE - slack or PSTRIP[1] > HEIGHT - EDGE_CLEARANCE + slack:
         problems.append("a device strip comes nearer the row edge than the edge clearance")
-    if NWELL_BOTTOM - NSTRIP[1] < rules["difftap.9"] - 1e-9:
-        problems.append("n strip too near the n-well (difftap.9)")
-    if PSTRIP[0] - NWELL_BOTTOM < rules["difftap.8"] - 1e-9:
-        problems.append("p strip too near the n-well edge (difftap.8)")
-    gap = PSTRIP[0] - NSTRIP[1]
-    if gap < 2 * rules["licon.14"] + rules["licon.1"] - 1e-9:
-        problems.append("no room for a poly contact between the strips (licon.14)")
-    if FINGER_MAX < 2 * FINGER_MIN - 1e-9:
+    if FINGER_MAX < 2 * FINGER_MIN - slack:
         problems.append("a strip must hold two least fingers, so that every width folds")
-    if abs(FIRST_LANE - EDGE_CLEARANCE - rules["licon.1"] / 2 - rules["licon.5a"]) > 0.4 or not on_grid(FIRST_LANE):
-        problems.append("lane 0 is not a site centre clear of the edge")
+    if PSTRIP[0] - NSTRIP[1] < 2 * rules["licon.14"] + rules["licon.1"] - slack:
+        problems.append("there is no room for a poly contact between the strips (licon.14)")
+
+    # WELLS
+    if NWELL_BOTTOM - NSTRIP[1] < rules["difftap.9"] - slack:
+        problems.append("the n strip is too near the n-well (difftap.9)")
+    if PSTRIP[0] - NWELL_BOTTOM < rules["difftap.8"] - slack:
+        problems.append("the p strip is too near the n-well edge (difftap.8)")
+    if HEIGHT + WELL_OVERHANG - NWELL_BOTTOM < rules["nwell.1"] - slack:
+        problems.append("the n-well of one row is narrower than nwell.1")
+    if 2 * NWELL_BOTTOM < rules["nwell.2a"] - slack:
+        problems.append("the n-wells of two rows that share VGND are nearer than nwell.2a")
+
+    # TAPS
+    tie = tap_height(rules)
+    if PSTRIP[1] - tie - NWELL_BOTTOM < rules["difftap.10"] - slack:
+        problems.append("the n tap at the top of the p strip is too near the n-well edge (difftap.10)")
+    if NWELL_BOTTOM - (NSTRIP[0] + tie) < rules["difftap.11"] - slack:
+        problems.append("the p tap at the bottom of the n strip is too near the n-well (difftap.11)")
+
+    # LANE 0
+    # Every diffusion run starts on a contact, so lane 0 holds at most a contact.
+    if FIRST_LANE - contact_diffusion / 2 < EDGE_CLEARANCE - slack:
+        problems.append(f"diffusion at lane 0 comes {FIRST_LANE - contact_diffusion / 2:.3f} um "
+                        f"from the cell edge, under the edge clearance")
+    if not on_grid(FIRST_LANE):
+        problems.append("lane 0 is not a site centre")
     return problems

@@ -1,5 +1,3 @@
-"""Reader for the rule table, rules/sky130.toml."""
-
 import tomllib
 from pathlib import Path
 
@@ -21,9 +19,6 @@ class Rules:
             return self._values[name]
         except KeyError:
             raise RuleError(f"{self.source}: no rule {name!r} in the rule table") from None
-
-    def __contains__(self, name):
-        return name in self._values
 
     def names(self):
         return sorted(self._values)
@@ -54,7 +49,7 @@ def load(path=TABLE, known=None):
     return Rules(values, path)
 
 
-# Every rule the generator reads; the table holds exactly these.
+# Every rule the generator reads. The table holds exactly these.
 USED = (
     "difftap.1", "difftap.3", "difftap.8", "difftap.9", "difftap.10", "difftap.11",
     "nwell.1", "nwell.2a",

@@ -1,11 +1,6 @@
-"""Behavioural Verilog models from cell descriptions."""
-
 import re
 from pathlib import Path
 
-from birail import cell as cells
-
-ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
@@ -40,8 +35,3 @@ def write(cell, folder):
     path.write_text(text(cell))
     return path
 
-
-if __name__ == "__main__":
-    import sys
-    for short in sys.argv[1:]:
-        print(write(cells.load(short), ROOT / "verilog"))

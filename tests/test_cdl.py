@@ -22,11 +22,6 @@ def test_and2_schematic_matches_description():
                                       device.model, f"w={device.seed:g}", "l=0.15")
 
 
-def test_and2_committed_schematic_is_current():
-    description = cell.load("and2")
-    assert (cell.ROOT / "cdl" / "birail__and2_1.cdl").read_text() == cdl.text(description)
-
-
 def test_widths_override():
     description = cell.load("and2")
     text = cdl.text(description, widths={"MNa": 1.2}, name="birail__and2_1__seed")

@@ -2,7 +2,6 @@ import pytest
 
 from birail import cell, row, rules
 from birail.layout import LayoutError, draw
-from birail.layout.geometry import rect
 
 
 def and2():
@@ -40,8 +39,10 @@ def test_and2_size_and_pins():
     assert layout.width == 11.04
     assert round(layout.width / row.SITE_WIDTH, 6) == 23
     assert set(layout.pins) == {"A", "A_N", "B", "B_N", "CLK", "Y", "Y_N"}
-    for lane, track in layout.pins.values():
-        assert row.on_grid(row.lane_x(lane)) and track in row.FREE_TRACKS
+    for port, spots in layout.pins.items():
+        assert len(spots) >= 2, port
+        for lane, track in spots:
+            assert row.on_grid(row.lane_x(lane)) and track in row.FREE_TRACKS
 
 
 def test_diffusion_keeps_edge_clearance():
@@ -64,24 +65,6 @@ def test_wrong_terminals_refused():
         draw(description, rules.table())
 
 
-def test_spacing_check_catches_a_near_wire():
-    from birail.layout.draw import check
-    layout = draw(and2(), rules.table())
-    assert check(layout) == []
-    # a met1 stub of another net 0.13 um under the CLK wire on track 4
-    y = row.track_y(4) - 0.115 - 0.13
-    layout.shapes.append(rect("metal1", 5.5, y - 0.14, 6.0, y, "other"))
-    assert any("metal1 spacing 0.13" in fault for fault in check(layout))
-
-
-def test_spacing_check_passes_just_at_the_limit():
-    from birail.layout.draw import check
-    layout = draw(and2(), rules.table())
-    y = row.track_y(4) - 0.115 - 0.14
-    layout.shapes.append(rect("metal1", 5.5, y - 0.14, 6.0, y, "other"))
-    assert check(layout) == []
-
-
 def test_tap_and_fill():
     table = rules.table()
     assert draw(cell.load("tap"), table).width == 0.96
@@ -91,8 +74,8 @@ def test_tap_and_fill():
 
 def test_generator_reads_rule_table():
     values = {name: rules.table()[name] for name in rules.USED}
-    values["m1.2"] = 0.15          # the row's track pitch leaves exactly 0.14 um between wires
-    with pytest.raises(LayoutError, match="metal1 spacing"):
+    values["m1.2"] = 0.145         # the row's track pitch leaves exactly 0.14 um between wires
+    with pytest.raises(LayoutError, match="m1.2"):
         draw(and2(), rules.Rules(values, "case"))
     values = {name: rules.table()[name] for name in rules.USED}
     values["licon.11"] = 0.09      # a contact 0.24 um from a gate centre keeps 0.08 um

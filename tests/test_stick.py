@@ -31,7 +31,7 @@ def test_fold_beside_a_contact_at_a_run_end():
     found, _ = stick.expand(strips("VGND MN Y", ". Y ."),
                             lambda name: [0.5, 0.5, 0.5] if name == "MN" else [0.5])
     assert tokens(found["p"]) == [".", "Y", ".", ".", ".", ".", "."]
-    assert stick.check(found["p"], DEVICES, "p") == []
+    assert stick.check(found["p"], DEVICES, "p", 3) == []
 
 
 def test_fold_under_a_continuing_run():
@@ -47,6 +47,6 @@ def test_even_fold_refused():
 
 def test_break_under_three_lanes():
     found = strips("VGND MN Y . Y MN VGND", ". . . . . . .")["n"]
-    assert any("break" in fault for fault in stick.check(found, DEVICES, "n"))
+    assert any("break" in fault for fault in stick.check(found, DEVICES, "n", 3))
     found = strips("VGND MN Y . . Y MN VGND", ". . . . . . . .")["n"]
-    assert stick.check(found, DEVICES, "n") == []
+    assert stick.check(found, DEVICES, "n", 3) == []

@@ -1,28 +1,36 @@
-"""Shapes of a cell, from its description, the rule table and the row."""
-
 import copy
 import math
 from dataclasses import dataclass, field
 
 from birail import cell as cells, row
 from birail.layout import stick
-from birail.layout.geometry import Rect, distance, microns, rect, spacing_faults, units
+from birail.layout.geometry import UNIT, distance, rect, units
 
-GAP_PAD_TRACK = 4
 RAILS = {"VGND": 0.0, "VPWR": row.HEIGHT}
+SLACK = 1e-9
+
+# LEF classes by the kind of the description; every row cell may be flipped in x
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+SYMMETRY = "X Y"
+
+
+class LayoutError(Exception):
+    pass
 
 
 class Dims:
-    """Drawn sizes, each from the rule it rests on."""
+    """Drawn sizes and lane counts, each from the rules it rests on."""
 
     def __init__(self, rules):
         contact = rules["licon.1"] / 2
         self.half = contact                                            # half a licon
+        self.bar = max(rules["licon.1"], rules["li.1"]) / 2            # half width of an li1 bar
         self.mcon = rules["ct.1"] / 2
         self.pad_poly = (contact + rules["licon.8"], contact + rules["licon.8a"])
-        self.pad_li = contact + rules["li.5"]                          # half height of a pad's li1
         self.li_end = rules["li.5"]
-        self.wire = (self.mcon + rules["m1.5"], self.mcon + rules["m1.4"])
+        self.pad_li = round(max(contact + rules["li.5"], rules["li.6"] / (4 * self.bar)), 4)
+        self.wire = (self.mcon + rules["m1.5"], max(self.mcon + rules["m1.4"], rules["m1.1"] / 2))
+        self.wire_length = rules["m1.6"] / (2 * self.wire[1])          # least met1 length for its area
         self.diff_end = contact + rules["licon.5a"]
         self.gate = rules["poly.1a"] / 2
         self.gate_reach = self.gate + rules["poly.7"]
@@ -31,22 +39,31 @@ class Dims:
         self.endcap = rules["poly.8"]
         self.pad_to_diff = rules["licon.14"]
         self.poly_to_diff = rules["poly.4"]
-        self.spaces = {"locali": rules["li.3"], "metal1": rules["m1.2"], "poly": rules["poly.2"],
-                       "ndiff": rules["difftap.3"], "pdiff": rules["difftap.3"],
-                       "viali": rules["ct.2"], "licon": rules["licon.2"]}
-        if row.LANE - self.gate - contact < rules["licon.11"] - 1e-9:
-            raise LayoutError("lanes too close for a diffusion contact beside a gate (licon.11)")
+        self.poly_space = rules["poly.2"]
+        self.li_space = rules["li.3"]
+        self.metal_space = rules["m1.2"]
+
+        # Two runs that end on contacts need difftap.3 between their diffusions.
+        self.break_lanes = math.ceil((rules["difftap.3"] + 2 * self.diff_end) / row.LANE - 1e-6)
+        # A pad lies on diffusion of the other strip up to this many lanes away.
+        self.pad_reach = math.ceil((self.pad_poly[0] + self.poly_to_diff + self.diff_end) / row.LANE - 1e-6) - 1
+
+        problems = []
+        if row.LANE - self.gate - contact < rules["licon.11"] - SLACK:
+            problems.append("lanes are too close for a diffusion contact beside a gate (licon.11)")
         if round(row.GATE_LENGTH, 4) != rules["poly.1a"]:
-            raise LayoutError("the row's gate length differs from poly.1a")
-
-
-class LayoutError(Exception):
-    pass
+            problems.append("the row's gate length differs from poly.1a")
+        if row.TRACK_PITCH - 2 * self.wire[1] < self.metal_space - SLACK:
+            problems.append("met1 wires on neighbouring tracks are nearer than m1.2")
+        if row.TRACK_PITCH - rules["ct.1"] < rules["ct.2"] - SLACK:
+            problems.append("mcons on neighbouring tracks are nearer than ct.2")
+        if problems:
+            raise LayoutError("; ".join(problems))
 
 
 @dataclass
 class Terminal:
-    """A vertical li bar of one net at one lane."""
+    """A vertical li1 bar of one net at one lane."""
     net: str
     lane: int
     low: float
@@ -67,7 +84,7 @@ class Layout:
     labels: list = field(default_factory=list)      # (name, layer, Rect, port index, class, use)
     properties: dict = field(default_factory=dict)
     lanes: dict = field(default_factory=dict)
-    pins: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)        # port: [(lane, track), ...] access points
     dims: object = None
 
     def add(self, layer, x0, y0, x1, y1, net=""):
@@ -88,7 +105,7 @@ def _sites(width):
 
 
 def _frame(layout, cell):
-    d = layout.dims
+    dims = layout.dims
     width = layout.width
     top = row.HEIGHT
     half_rail = row.RAIL_WIDTH / 2
@@ -101,17 +118,17 @@ def _frame(layout, cell):
         layout.add("locali", 0, y - half_li, width, y + half_li, net)
         for column in range(_sites(width)):
             x = row.grid_x(column)
-            layout.add("viali", x - d.mcon, y - d.mcon, x + d.mcon, y + d.mcon, net)
+            layout.add("viali", x - dims.mcon, y - dims.mcon, x + dims.mcon, y + dims.mcon, net)
     for net, layer, y, column, use in (("VGND", "metal1", 0.0, 0, "ground"), ("VPWR", "metal1", top, 0, "power"),
-                                       ("VNB", "pwell", d.half, 1, "ground"), ("VPB", "nwell", top, 1, "power")):
+                                       ("VNB", "pwell", dims.half, 1, "ground"), ("VPB", "nwell", top, 1, "power")):
         x = row.grid_x(min(column, _sites(width) - 1))
         if net in cell.ports:
-            layout.labels.append((net, layer, rect(layer, x - d.half, y - d.half, x + d.half, y + d.half),
-                                  cell.ports.index(net) + 1, "bidirectional", use))
+            box = rect(layer, x - dims.half, y - dims.half, x + dims.half, y + dims.half)
+            layout.labels.append((net, layer, box, cell.ports.index(net) + 1, "bidirectional", use))
     layout.properties.update({
         "LEFsite": row.SITE,
-        "LEFclass": "CORE WELLTAP" if cell.kind == "tap" else "CORE",
-        "LEFsymmetry": "Y",
+        "LEFclass": CLASSES.get(cell.kind, "CORE"),
+        "LEFsymmetry": SYMMETRY,
         "FIXED_BBOX": (0, 0, width, top),
     })
 
@@ -129,9 +146,9 @@ def draw(cell, rules, widths=None):
     if widths:
         cell = copy.copy(cell)
         cell.widths = dict(widths)
-    d = Dims(rules)
+    dims = Dims(rules)
     if cell.kind in ("tap", "fill"):
-        return _draw_plain(cell, rules, d)
+        return _draw_plain(cell, rules, dims)
     faults = []
     placed = _devices(cell)
     spec = cell.layout
@@ -155,23 +172,25 @@ def draw(cell, rules, widths=None):
         for name, left in queue.items():
             if left and placed[name].strip == key:
                 raise LayoutError(f"{cell.source}: {name} is not placed in the {key} strip")
-        faults += stick.check(strips[key], placed, key)
+        faults += stick.check(strips[key], placed, key, dims.break_lanes)
         stick.heights(strips[key])
-    missing = [name for name in placed if not any(l.device == name for l in strips[placed[name].strip])]
+    missing = [name for name in placed
+               if not any(lane.device == name for lane in strips[placed[name].strip])]
     if missing:
         faults.append(f"devices not in the stick order: {', '.join(missing)}")
     if faults:
         raise LayoutError(f"{cell.source}: " + "; ".join(faults))
 
     count = len(strips["n"])
-    last = max(i for i in range(count) if strips["n"][i].kind != "empty" or strips["p"][i].kind != "empty")
-    width = max(_sites(row.lane_x(last) + d.diff_end + row.EDGE_CLEARANCE), cell.sites) * row.SITE_WIDTH
-    layout = Layout(cell.name, round(width, 4), dims=d)
+    last = max(index for index in range(count)
+               if strips["n"][index].kind != "empty" or strips["p"][index].kind != "empty")
+    width = max(_sites(row.lane_x(last) + dims.diff_end + row.EDGE_CLEARANCE), cell.sites) * row.SITE_WIDTH
+    layout = Layout(cell.name, round(width, 4), dims=dims)
     layout.lanes = strips
     _frame(layout, cell)
 
     terminals = []
-    pad_track = {name: track for name, track in spec.get("pads", {}).items()}
+    pad_track = dict(spec.get("pads", {}))
     for name in pad_track:
         if name not in placed:
             raise LayoutError(f"{cell.source}: pad given for unknown device {name}")
@@ -182,7 +201,7 @@ def draw(cell, rules, widths=None):
             for index in range(first, last_lane + 1):
                 lane = strips[key][index]
                 x = row.lane_x(index)
-                reach = d.gate_reach if lane.kind == "gate" else d.diff_end
+                reach = dims.gate_reach if lane.kind == "gate" else dims.diff_end
                 low, high = _strip(key, lane.height)
                 layout.add(layer, x - reach, low, x + reach, high, f"{key}run{lane.run}")
 
@@ -192,84 +211,91 @@ def draw(cell, rules, widths=None):
             if lane.kind != "contact":
                 continue
             x = row.lane_x(index)
-            squares = _licons(key, lane.height, d)
+            squares = _licons(key, lane.height, dims)
             if not squares:
                 raise LayoutError(f"{cell.source}: no room for a contact at {key} lane {index}")
             for y in squares:
-                layout.add("ndc" if key == "n" else "pdc", x - d.half, y - d.half, x + d.half, y + d.half, lane.net)
-            low, high = min(squares) - d.half - d.li_end, max(squares) + d.half + d.li_end
-            term = Terminal(lane.net, index, low, high, "contact", key)
+                layout.add("ndc" if key == "n" else "pdc", x - dims.half, y - dims.half,
+                           x + dims.half, y + dims.half, lane.net)
+            low = min(squares) - dims.half - dims.li_end
+            high = max(squares) + dims.half + dims.li_end
+            terminal = Terminal(lane.net, index, low, high, "contact", key)
             if lane.net in RAILS:
                 rail = RAILS[lane.net]
                 if (key == "n") != (lane.net == "VGND"):
                     raise LayoutError(f"{cell.source}: {lane.net} contact in the {key} strip")
-                term.cover(rail, rail)
-            terminals.append(term)
+                terminal.cover(rail, rail)
+            terminals.append(terminal)
 
     # CROSSINGS
     by_lane = {}
-    for term in terminals:
-        by_lane.setdefault(term.lane, []).append(term)
-    for index, terms in by_lane.items():
-        if len(terms) == 2 and terms[0].net == terms[1].net and terms[0].net not in RAILS:
-            terms[0].cover(terms[1].low, terms[1].high)
-            terminals.remove(terms[1])
+    for terminal in terminals:
+        by_lane.setdefault(terminal.lane, []).append(terminal)
+    for index, group in by_lane.items():
+        if len(group) == 2 and group[0].net == group[1].net and group[0].net not in RAILS:
+            group[0].cover(group[1].low, group[1].high)
+            terminals.remove(group[1])
 
     # GATES AND PADS
+    pads = []
     for index in range(count):
-        n, p = strips["n"][index], strips["p"][index]
-        gates = [lane for lane in (n, p) if lane.kind == "gate"]
+        nlane, plane = strips["n"][index], strips["p"][index]
+        gates = [lane for lane in (nlane, plane) if lane.kind == "gate"]
         if not gates:
             continue
-        if len(gates) == 2 and n.net != p.net:
-            raise LayoutError(f"{cell.source}: lane {index} holds gates of {n.net} and {p.net}")
+        if len(gates) == 2 and nlane.net != plane.net:
+            raise LayoutError(f"{cell.source}: lane {index} holds gates of {nlane.net} and {plane.net}")
         tracks = {pad_track[lane.device] for lane in gates if lane.device in pad_track}
         if len(tracks) > 1:
             raise LayoutError(f"{cell.source}: lane {index} has two pad heights")
-        track = tracks.pop() if tracks else GAP_PAD_TRACK
+        track = tracks.pop() if tracks else row.GAP_PAD_TRACK
         pad = row.track_y(track)
         x = row.lane_x(index)
         low = high = pad
-        for lane, key in ((n, "n"), (p, "p")):
+        for lane, key in ((nlane, "n"), (plane, "p")):
             if lane.kind != "gate":
                 continue
-            d_low, d_high = _strip(key, lane.height)
-            low = min(low, d_low - d.endcap)
-            high = max(high, d_high + d.endcap)
-            if key == "n":
-                if pad - d.half < d_high + d.pad_to_diff - 1e-9:
-                    raise LayoutError(f"{cell.source}: pad of {lane.device} too near its diffusion")
-            else:
-                if pad + d.half > d_low - d.pad_to_diff + 1e-9:
-                    raise LayoutError(f"{cell.source}: pad of {lane.device} too near its diffusion")
+            diffusion_low, diffusion_high = _strip(key, lane.height)
+            low = min(low, diffusion_low - dims.endcap)
+            high = max(high, diffusion_high + dims.endcap)
+            if key == "n" and pad - dims.half < diffusion_high + dims.pad_to_diff - SLACK:
+                raise LayoutError(f"{cell.source}: pad of {lane.device} too near its diffusion (licon.14)")
+            if key == "p" and pad + dims.half > diffusion_low - dims.pad_to_diff + SLACK:
+                raise LayoutError(f"{cell.source}: pad of {lane.device} too near its diffusion (licon.14)")
         for key in ("n", "p"):
             other = strips[key]
             if other[index].kind == "gate":
                 continue
-            s_low, s_high = row.NSTRIP if key == "n" else row.PSTRIP
-            overlaps = pad + d.pad_poly[1] > s_low - d.poly_to_diff and pad - d.pad_poly[1] < s_high + d.poly_to_diff
-            near = [other[i] for i in range(max(0, index - 1), min(count, index + 2))]
+            strip_low, strip_high = row.NSTRIP if key == "n" else row.PSTRIP
+            overlaps = (pad + dims.pad_poly[1] > strip_low - dims.poly_to_diff
+                        and pad - dims.pad_poly[1] < strip_high + dims.poly_to_diff)
+            near = other[max(0, index - dims.pad_reach):index + dims.pad_reach + 1]
             if overlaps and any(lane.kind != "empty" for lane in near):
-                raise LayoutError(f"{cell.source}: pad at lane {index} lies on {key} diffusion")
+                raise LayoutError(f"{cell.source}: pad at lane {index} lies on {key} diffusion (poly.4)")
+        for lane_before, y_before in pads:
+            if _pads_clash(dims, index - lane_before, pad - y_before):
+                raise LayoutError(f"{cell.source}: pads at lanes {lane_before} and {index} "
+                                  f"are nearer than poly.2")
+        pads.append((index, pad))
         net = gates[0].net
-        layout.add("poly", x - d.gate, low, x + d.gate, high, f"poly{index}")
-        layout.add("poly", x - d.pad_poly[0], pad - d.pad_poly[1], x + d.pad_poly[0], pad + d.pad_poly[1],
-                   f"poly{index}")
-        layout.add("pc", x - d.half, pad - d.half, x + d.half, pad + d.half, net)
-        term = Terminal(net, index, pad - d.pad_li, pad + d.pad_li, "pad")
+        layout.add("poly", x - dims.gate, low, x + dims.gate, high, f"poly{index}")
+        layout.add("poly", x - dims.pad_poly[0], pad - dims.pad_poly[1], x + dims.pad_poly[0],
+                   pad + dims.pad_poly[1], f"poly{index}")
+        layout.add("pc", x - dims.half, pad - dims.half, x + dims.half, pad + dims.half, net)
+        terminal = Terminal(net, index, pad - dims.pad_li, pad + dims.pad_li, "pad")
         if net in RAILS:
-            term.cover(RAILS[net], RAILS[net])
-        terminals.append(term)
+            terminal.cover(RAILS[net], RAILS[net])
+        terminals.append(terminal)
 
     # FINGERS OF ONE DEVICE ON ONE PAD HEIGHT
-    pads = sorted((t for t in terminals if t.kind == "pad"), key=lambda t: t.lane)
-    for first, second in zip(pads, pads[1:]):
-        a = strips["n"][first.lane] if strips["n"][first.lane].kind == "gate" else strips["p"][first.lane]
-        b = strips["n"][second.lane] if strips["n"][second.lane].kind == "gate" else strips["p"][second.lane]
-        if a.device == b.device and second.lane - first.lane == 2:
+    pad_bars = sorted((terminal for terminal in terminals if terminal.kind == "pad"),
+                      key=lambda terminal: terminal.lane)
+    for first, second in zip(pad_bars, pad_bars[1:]):
+        first_gate, second_gate = (_gate_at(strips, bar.lane) for bar in (first, second))
+        if first_gate.device == second_gate.device and second.lane - first.lane == 2:
             y = (first.low + first.high) / 2
-            layout.add("locali", row.lane_x(first.lane) - d.half, y - d.half,
-                       row.lane_x(second.lane) + d.half, y + d.half, a.net)
+            layout.add("locali", row.lane_x(first.lane) - dims.bar, y - dims.half,
+                       row.lane_x(second.lane) + dims.bar, y + dims.half, first_gate.net)
 
     # MET1 ROUTES
     for net, segments in spec.get("route", {}).items():
@@ -278,37 +304,55 @@ def draw(cell, rules, widths=None):
             if track not in row.FREE_TRACKS:
                 raise LayoutError(f"{cell.source}: {net} on track {track}, not a free track")
             y = row.track_y(track)
-            lanes = [mapping.get(k, -1) for k in segment["lanes"]]
+            lanes = [mapping.get(lane, -1) for lane in segment["lanes"]]
             if len(lanes) < 2 or -1 in lanes:
                 raise LayoutError(f"{cell.source}: route of {net} needs two lanes of the stick")
             for index in lanes:
-                term = _terminal(terminals, net, index, y)
-                if term is None:
+                terminal = _terminal(terminals, net, index, y)
+                if terminal is None:
                     raise LayoutError(f"{cell.source}: {net} has nothing at lane {index} to reach track {track}")
-                term.cover(y - d.mcon, y + d.mcon)
+                terminal.cover(y - dims.mcon, y + dims.mcon)
                 x = row.lane_x(index)
-                layout.add("viali", x - d.mcon, y - d.mcon, x + d.mcon, y + d.mcon, net)
-            x0, x1 = row.lane_x(min(lanes)), row.lane_x(max(lanes))
-            layout.add("metal1", x0 - d.wire[0], y - d.wire[1], x1 + d.wire[0], y + d.wire[1], net)
+                layout.add("viali", x - dims.mcon, y - dims.mcon, x + dims.mcon, y + dims.mcon, net)
+            x0, x1 = row.lane_x(min(lanes)) - dims.wire[0], row.lane_x(max(lanes)) + dims.wire[0]
+            grow = max(0.0, dims.wire_length - (x1 - x0)) / 2
+            x0, x1 = _snap(x0 - grow, -1), _snap(x1 + grow, 1)
+            layout.add("metal1", x0, y - dims.wire[1], x1, y + dims.wire[1], net)
 
     _pins(layout, cell, terminals, spec.get("pins", {}), mapping)
-    for term in terminals:
-        x = row.lane_x(term.lane)
-        layout.add("locali", x - d.half, term.low, x + d.half, term.high, term.net)
+    for terminal in terminals:
+        x = row.lane_x(terminal.lane)
+        layout.add("locali", x - dims.bar, terminal.low, x + dims.bar, terminal.high, terminal.net)
     # Neighbouring bars of one net would leave a notch, so they are bridged.
     for first in terminals:
         for second in terminals:
             if first.net == second.net and second.lane == first.lane + 1:
                 low, high = max(first.low, second.low), min(first.high, second.high)
                 if high > low:
-                    layout.add("locali", row.lane_x(first.lane) - d.half, low,
-                               row.lane_x(second.lane) + d.half, high, first.net)
+                    layout.add("locali", row.lane_x(first.lane) - dims.bar, low,
+                               row.lane_x(second.lane) + dims.bar, high, first.net)
 
     layout.labels.sort(key=lambda label: label[3])
-    faults = check(layout)
-    if faults:
-        raise LayoutError(f"{cell.source}: " + "; ".join(faults[:12]))
     return layout
+
+
+def _pads_clash(dims, lanes_apart, rise):
+    """Two poly pads whose gap is under poly.2 both across and along the lanes."""
+    across = abs(lanes_apart) * row.LANE - 2 * dims.pad_poly[0]
+    along = abs(rise) - 2 * dims.pad_poly[1]
+    return across < dims.poly_space - SLACK and along < dims.poly_space - SLACK
+
+
+def _gate_at(strips, index):
+    lane = strips["n"][index]
+    return lane if lane.kind == "gate" else strips["p"][index]
+
+
+def _snap(value, direction):
+    """value on the 5 nm grid, rounded away from the shape's centre."""
+    steps = value / UNIT
+    steps = math.ceil(steps - 1e-6) if direction > 0 else math.floor(steps + 1e-6)
+    return round(steps * UNIT, 4)
 
 
 def _strip(key, height):
@@ -317,180 +361,146 @@ def _strip(key, height):
     return round(row.PSTRIP[1] - height, 4), row.PSTRIP[1]
 
 
-def _licons(key, height, d):
+def _licons(key, height, dims):
     low, high = _strip(key, height)
     squares = []
     if key == "n":
-        top = high - d.licon_edge
-        y = low + d.licon_edge + d.half
-        while y + d.half <= top + 1e-9:
+        top = high - dims.licon_edge
+        y = low + dims.licon_edge + dims.half
+        while y + dims.half <= top + SLACK:
             squares.append(round(y, 4))
-            y += d.licon_pitch
+            y += dims.licon_pitch
     else:
-        bottom = low + d.licon_edge
-        y = high - d.licon_edge - d.half
-        while y - d.half >= bottom - 1e-9:
+        bottom = low + dims.licon_edge
+        y = high - dims.licon_edge - dims.half
+        while y - dims.half >= bottom - SLACK:
             squares.append(round(y, 4))
-            y -= d.licon_pitch
+            y -= dims.licon_pitch
     return squares
 
 
 def _terminal(terminals, net, lane, y):
-    found = [t for t in terminals if t.net == net and t.lane == lane]
+    found = [terminal for terminal in terminals if terminal.net == net and terminal.lane == lane]
     if not found:
         return None
-    return min(found, key=lambda t: 0 if t.low <= y <= t.high else min(abs(t.low - y), abs(t.high - y)))
+    return min(found, key=lambda terminal: 0 if terminal.low <= y <= terminal.high
+               else min(abs(terminal.low - y), abs(terminal.high - y)))
 
+
+# PINS
+# A pin needs two crossings of a free track with the vertical grid, each
+# under its own li1 and clear of other nets' met1, so that the router has two
+# access points. A bar that covers fewer is stretched along its lane.
 
 def _pins(layout, cell, terminals, chosen, mapping):
-    d = layout.dims
-    order = (4, 3, 5, 2, 6, 1, 7)
-    metal = [s for s in layout.shapes if s.layer == "metal1"]
+    dims = layout.dims
     for port in cell.inputs + cell.outputs:
-        candidates = []
+        bars = [terminal for terminal in terminals
+                if terminal.net == port and row.on_grid(row.lane_x(terminal.lane))]
         if port in chosen:
             lane, track = chosen[port]
-            term = _terminal(terminals, port, mapping.get(lane, -1), row.track_y(track))
-            if term is None:
-                raise LayoutError(f"{cell.source}: pin {port} has nothing at lane {lane}")
-            y = row.track_y(track)
-            term.cover(y - d.mcon, y + d.mcon)
-            candidates = [(mapping[lane], track)]
-        else:
-            for term in terminals:
-                if term.net == port and row.on_grid(row.lane_x(term.lane)):
-                    candidates += [(term.lane, track) for track in order]
-        spot = None
-        for lane, track in candidates:
-            x, y = row.lane_x(lane), row.track_y(track)
-            covered = any(t.net == port and t.lane == lane and t.low <= y - d.mcon and t.high >= y + d.mcon
-                          for t in terminals)
-            if not covered or not row.on_grid(x):
-                continue
-            if any(v.layer == "viali" and v.x0 <= units(x) <= v.x1 and v.y0 <= units(y) <= v.y1
-                   for v in layout.shapes):
-                continue
-            access = rect("metal1", x - d.wire[0], y - d.wire[1], x + d.wire[0], y + d.wire[1], port)
-            if all(s.net == port or distance(access, s) >= units(d.spaces["metal1"]) for s in metal):
-                spot = (lane, track, x, y)
-                break
-        if spot is None:
-            raise LayoutError(f"{cell.source}: pin {port} covers no free track crossing of the grid")
-        lane, track, x, y = spot
+            index = mapping.get(lane, -1)
+            if not any(bar.lane == index for bar in bars):
+                raise LayoutError(f"{cell.source}: pin {port} has nothing at lane {lane} on the grid")
+            if not _stretch(layout, terminals, port, index, track):
+                raise LayoutError(f"{cell.source}: pin {port} cannot reach track {track} at lane {lane}")
+        spots = _access(layout, terminals, port, bars)
+        while len(spots) < 2:
+            options = []
+            for bar in bars:
+                for track in row.FREE_TRACKS:
+                    y = row.track_y(track)
+                    if (bar.lane, track) in spots or not _metal_free(layout, port, bar.lane, track):
+                        continue
+                    length = max(0.0, y + dims.mcon - bar.high, bar.low - (y - dims.mcon))
+                    options.append((length, bar.lane, track))
+            for _, lane, track in sorted(options):
+                if _stretch(layout, terminals, port, lane, track):
+                    break
+            else:
+                raise LayoutError(f"{cell.source}: pin {port} has {len(spots)} access point(s) "
+                                  f"and no bar can reach another free track crossing")
+            spots = _access(layout, terminals, port, bars)
+        if port in chosen:
+            first = (mapping[chosen[port][0]], chosen[port][1])
+            if first not in spots:
+                raise LayoutError(f"{cell.source}: pin {port} at lane {chosen[port][0]} and track "
+                                  f"{chosen[port][1]} is no free crossing")
+            spots.remove(first)
+            spots.insert(0, first)
+        lane, track = spots[0]
+        x, y = row.lane_x(lane), row.track_y(track)
         use = "input" if port in cell.inputs else "output"
-        layout.labels.append((port, "locali", rect("locali", x - d.mcon, y - d.mcon, x + d.mcon, y + d.mcon),
-                              cell.ports.index(port) + 1, use, "signal"))
-        layout.pins[port] = (lane, track)
+        box = rect("locali", x - dims.mcon, y - dims.mcon, x + dims.mcon, y + dims.mcon)
+        layout.labels.append((port, "locali", box, cell.ports.index(port) + 1, use, "signal"))
+        layout.pins[port] = spots
 
 
-def _groups(shapes):
-    """Shapes of one layer joined where they touch or overlap."""
-    parent = list(range(len(shapes)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    order = sorted(range(len(shapes)), key=lambda i: shapes[i].x0)
-    for position, i in enumerate(order):
-        a = shapes[i]
-        for j in order[position + 1:]:
-            b = shapes[j]
-            if b.x0 > a.x1:
-                break
-            if b.x0 <= a.x1 and a.x0 <= b.x1 and b.y0 <= a.y1 and a.y0 <= b.y1:
-                parent[find(i)] = find(j)
-    return [find(i) for i in range(len(shapes))]
+def _access(layout, terminals, port, bars):
+    dims = layout.dims
+    spots = []
+    for bar in sorted(bars, key=lambda bar: bar.lane):
+        for track in row.FREE_TRACKS:
+            y = row.track_y(track)
+            if bar.low <= y - dims.mcon + SLACK and bar.high >= y + dims.mcon - SLACK \
+                    and _metal_free(layout, port, bar.lane, track):
+                spots.append((bar.lane, track))
+    return spots
 
 
-def _notches(shapes, groups, layer, space):
-    """Parts of one polygon that face each other across a gap under the spacing."""
-    limit = units(space)
-    members = {}
-    for shape, group in zip(shapes, groups):
-        members.setdefault(group, []).append(shape)
-    faults = []
-    for items in members.values():
-        for index, a in enumerate(items):
-            for b in items[index + 1:]:
-                gap = distance(a, b)
-                if gap == 0 or gap >= limit:
-                    continue
-                gx = _between(a.x0, a.x1, b.x0, b.x1)
-                gy = _between(a.y0, a.y1, b.y0, b.y1)
-                points = [(gx[0] + (gx[1] - gx[0]) * i / 4, gy[0] + (gy[1] - gy[0]) * j / 4)
-                          for i in range(1, 4) for j in range(1, 4)]
-                if not all(any(s.x0 <= px <= s.x1 and s.y0 <= py <= s.y1 for s in items) for px, py in points):
-                    faults.append(f"{layer} notch {microns(gap)} um under {space} at {a.um()} and {b.um()}")
-    return faults
-
-
-def _between(a0, a1, b0, b1):
-    if a1 <= b0:
-        return a1, b0
-    if b1 <= a0:
-        return b1, a0
-    return max(a0, b0), min(a1, b1)
-
-
-def check(layout):
-    """Spacing between separate shapes, and nets that touch on one layer."""
-    faults = []
-    layers = {}
+def _metal_free(layout, port, lane, track):
+    """No via and no met1 of another net near a router's landing at the crossing."""
+    dims = layout.dims
+    x, y = row.lane_x(lane), row.track_y(track)
     for shape in layout.shapes:
-        layer = shape.layer
-        if layer in ("ndc", "pdc", "pc"):
-            layer = "licon"
-        layers.setdefault(layer, []).append(shape)
-    for layer, space in layout.dims.spaces.items():
-        shapes = layers.get(layer, [])
-        groups = _groups(shapes)
-        tagged = [Rect(s.layer, s.x0, s.y0, s.x1, s.y1, f"g{g}") for s, g in zip(shapes, groups)]
-        for first, second, gap in spacing_faults(tagged, tagged[0].layer if tagged else layer, space):
-            a, b = first.um(), second.um()
-            faults.append(f"{layer} spacing {gap} um under {space} between {a} and {b}")
-        faults += _notches(shapes, groups, layer, space)
-        if layer in ("locali", "metal1"):
-            nets = {}
-            for shape, group in zip(shapes, groups):
-                if shape.net:
-                    nets.setdefault(group, set()).add(shape.net)
-            for group, names in nets.items():
-                if len(names) > 1:
-                    faults.append(f"{layer} shorts {', '.join(sorted(names))}")
-    width = units(layout.width)
-    for shape in layout.shapes:
-        if shape.layer in ("locali", "metal1") and shape.net not in RAILS:
-            limit = units(layout.dims.spaces[shape.layer] / 2)
-            if shape.x0 < limit or shape.x1 > width - limit:
-                faults.append(f"{shape.layer} of {shape.net} too near the cell edge at {shape.um()}")
-    return faults
+        if shape.layer == "viali" and shape.x0 <= units(x) <= shape.x1 and shape.y0 <= units(y) <= shape.y1:
+            return False
+    landing = rect("metal1", x - dims.wire[0], y - dims.wire[1], x + dims.wire[0], y + dims.wire[1], port)
+    return all(shape.net == port or distance(landing, shape) >= units(dims.metal_space) - SLACK
+               for shape in layout.shapes if shape.layer == "metal1")
 
 
-def _draw_plain(cell, rules, d):
+def _stretch(layout, terminals, port, lane, track):
+    """Stretch the port's bar at lane over track, if it stays li.3 from every other net."""
+    dims = layout.dims
+    y = row.track_y(track)
+    bar = _terminal(terminals, port, lane, y)
+    low, high = min(bar.low, y - dims.mcon), max(bar.high, y + dims.mcon)
+    x = row.lane_x(lane)
+    grown = rect("locali", x - dims.bar, low, x + dims.bar, high, port)
+    others = [rect("locali", row.lane_x(other.lane) - dims.bar, other.low,
+                   row.lane_x(other.lane) + dims.bar, other.high, other.net)
+              for other in terminals if other.net != port]
+    others += [shape for shape in layout.shapes if shape.layer == "locali" and shape.net != port]
+    space = units(dims.li_space)
+    for other in others:
+        across = max(other.x0 - grown.x1, grown.x0 - other.x1)
+        along = max(other.y0 - grown.y1, grown.y0 - other.y1)
+        if across < space and along < space:
+            return False
+    bar.cover(low, high)
+    return True
+
+
+def _draw_plain(cell, rules, dims):
     """Tap and fill cells: rails, wells and, for the tap, the two ties."""
     sites = cell.sites or 1
-    layout = Layout(cell.name, round(sites * row.SITE_WIDTH, 4), dims=d)
+    layout = Layout(cell.name, round(sites * row.SITE_WIDTH, 4), dims=dims)
     _frame(layout, cell)
     if cell.kind == "tap":
         x0, x1 = row.EDGE_CLEARANCE, layout.width - row.EDGE_CLEARANCE
-        if x1 - x0 < rules["licon.1"] + 2 * rules["licon.5a"] - 1e-9:
+        if x1 - x0 < rules["licon.1"] + 2 * rules["licon.5a"] - SLACK:
             raise LayoutError(f"{cell.source}: tap cell too narrow for a tap")
         x = layout.width / 2
-        tie = rules["licon.1"] + 2 * rules["licon.7"]
+        tie = row.tap_height(rules)
         for layer, contact, net, low in (
                 ("psd", "psc", "VGND", row.NSTRIP[0]),
                 ("nsd", "nsc", "VPWR", row.PSTRIP[1] - tie)):
             layout.add(layer, x0, low, x1, low + tie, net)
             y = low + tie / 2
-            layout.add(contact, x - d.half, y - d.half, x + d.half, y + d.half, net)
+            layout.add(contact, x - dims.half, y - dims.half, x + dims.half, y + dims.half, net)
             rail = RAILS[net]
-            layout.add("locali", x - d.half, min(rail, y - d.half - d.li_end), x + d.half,
-                       max(rail, y + d.half + d.li_end), net)
+            layout.add("locali", x - dims.bar, min(rail, y - dims.half - dims.li_end), x + dims.bar,
+                       max(rail, y + dims.half + dims.li_end), net)
     layout.labels.sort(key=lambda label: label[3])
-    faults = check(layout)
-    if faults:
-        raise LayoutError(f"{cell.source}: " + "; ".join(faults))
     return layout

@@ -1,10 +1,9 @@
-"""Magic: .mag files from shapes, and LEF from .mag files."""
-
 import os
 import shutil
 import subprocess
 from pathlib import Path
 
+WELL_LAYERS = ("nwell", "pwell")
 PAINT_ORDER = ("nwell", "pwell", "ndiff", "pdiff", "psd", "nsd", "poly",
                "ndc", "pdc", "psc", "nsc", "pc", "locali", "viali", "metal1")
 
@@ -78,7 +77,7 @@ def write_mag(layout, mag_dir):
     return target
 
 
-def write_lef(cell, mag_dir, lef_dir):
+def write_lef(cell, mag_dir, lef_dir, header):
     mag_dir, lef_dir = Path(mag_dir).resolve(), Path(lef_dir).resolve()
     lef_dir.mkdir(parents=True, exist_ok=True)
     target = lef_dir / f"{cell}.lef"
@@ -92,4 +91,38 @@ def write_lef(cell, mag_dir, lef_dir):
     output = run(tcl, mag_dir / f".{cell}.lef")
     if not target.exists():
         raise MagicError(f"magic wrote no {target}:\n{output[-2000:]}")
+    target.write_text(abstract(target.read_text(), header))
     return target
+
+
+def abstract(text, header):
+    """Magic's LEF with a header line, for the row's technology LEF.
+
+    The sky130hs technology LEF has no well layers, and OpenROAD drops a whole
+    port that holds one, so well geometry is left out and a well pin keeps
+    only its name, direction and use. NOWIREEXTENSIONATPIN is obsolete since
+    LEF 5.6 and makes OpenROAD warn.
+    """
+    lines = [header]
+    source = text.splitlines()
+    index = 0
+    while index < len(source):
+        line = source[index]
+        words = line.split()
+        if words[:1] == ["NOWIREEXTENSIONATPIN"]:
+            index += 1
+            continue
+        if words[:1] == ["LAYER"] and len(words) == 3 and words[1] in WELL_LAYERS:
+            index += 1
+            while index < len(source) and source[index].split()[:1] not in (["LAYER"], ["END"]):
+                index += 1
+            continue
+        lines.append(line)
+        index += 1
+    result = []
+    for line in lines:
+        if line.strip() == "END" and result and result[-1].strip() == "PORT":
+            result.pop()
+            continue
+        result.append(line)
+    return "\n".join(result) + "\n"

@@ -1,5 +1,3 @@
-"""Stick order: the lane-by-lane content of the two device strips."""
-
 from dataclasses import dataclass
 
 from birail.layout.geometry import units
@@ -69,10 +67,10 @@ def expand(strips, widths_of):
                 extra = max(extra, per - 1)
         per_lane.append(extra)
     for index in range(count):
-        n, p = strips["n"][index], strips["p"][index]
-        if per_lane[index] and n.kind == "gate" and p.kind == "gate":
-            if len(widths_of(n.device)) != len(widths_of(p.device)):
-                raise StickError(f"{n.device} and {p.device} share a poly but fold differently")
+        nlane, plane = strips["n"][index], strips["p"][index]
+        if per_lane[index] and nlane.kind == "gate" and plane.kind == "gate":
+            if len(widths_of(nlane.device)) != len(widths_of(plane.device)):
+                raise StickError(f"{nlane.device} and {plane.device} share a poly but fold differently")
 
     mapping, result = {}, {"n": [], "p": []}
     for index in range(count):
@@ -127,8 +125,9 @@ def runs(lanes):
     return found
 
 
-def check(lanes, devices, strip):
-    """Terminals, runs and breaks of one strip; fills in nets and heights."""
+def check(lanes, devices, strip, break_lanes):
+    """Terminals, runs and breaks of one strip, as sentences. Fills in the nets
+    of spacers and the run of every lane."""
     faults = []
     spans = runs(lanes)
     for number, (first, last) in enumerate(spans):
@@ -163,13 +162,18 @@ def check(lanes, devices, strip):
             if lane.kind != "gate":
                 continue
             device = devices[lane.device]
-            sides = {_side_net(lanes, index, -1), _side_net(lanes, index, +1)}
+            try:
+                sides = {_side_net(lanes, index, -1), _side_net(lanes, index, +1)}
+            except StickError as error:
+                faults.append(f"{strip} strip: {error}")
+                continue
             if sides != {device.drain, device.source}:
                 faults.append(f"{strip} strip: {lane.device} at lane {index} sits between "
                               f"{sorted(sides)}, not its drain {device.drain} and source {device.source}")
     for (first, last), (start, _) in zip(spans, spans[1:]):
-        if start - last < 3:
-            faults.append(f"{strip} strip: diffusion break at lanes {last}-{start} is under three lanes")
+        if start - last < break_lanes:
+            faults.append(f"{strip} strip: diffusion break at lanes {last}-{start} is under "
+                          f"{break_lanes} lanes")
     return faults
 
 
@@ -183,8 +187,8 @@ def heights(lanes):
         for index in range(first, last + 1):
             if lanes[index].kind == "gate":
                 continue
-            left = [g for g in gates if g < index]
-            right = [g for g in gates if g > index]
+            left = [gate for gate in gates if gate < index]
+            right = [gate for gate in gates if gate > index]
             near = []
             if left:
                 near.append(lanes[left[-1]].height)
