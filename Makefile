@@ -1,13 +1,23 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := and2 tap fill1 fill2 fill4
+INSTALLED := build/.installed
+CI_LIMIT_S := 3600
 
-.PHONY: all cells views extract test pytest signoff ci-time clean
+.PHONY: all install cells views extract test pytest signoff ci-time clean
 
 all: cells
 
+# the package and the Python packages it imports, once for each change of pyproject.toml
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	@mkdir -p build
+	@touch $@
+
 # schematic, layout, LEF and Verilog of every cell into build/
-cells:
+cells: install
 	$(PYTHON) -m birail views $(CELLS)
 
 # copy the generated views over the committed ones, after a change to a description
@@ -19,7 +29,7 @@ views: cells
 extract: cells
 	$(PYTHON) -m birail extract $(CELLS)
 
-pytest:
+pytest: install
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
@@ -27,7 +37,7 @@ signoff: cells
 
 test: cells pytest signoff
 
-# the whole CI on two cores, with its wall time
+# the whole CI on two cores, with its wall time; fails past the CI budget of 60 minutes
 ci-time:
 	@mkdir -p build
 	@start=$$(date +%s); \
@@ -35,6 +45,7 @@ ci-time:
 	end=$$(date +%s); \
 	echo "ci on 2 cores: $$((end - start)) s, exit $$status"; \
 	echo "ci-2-cores,all,$$((end - start))" >> build/times.csv; \
+	if [ $$((end - start)) -gt $(CI_LIMIT_S) ]; then echo "ci-time: over $(CI_LIMIT_S) s"; exit 1; fi; \
 	exit $$status
 
 clean:
