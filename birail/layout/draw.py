@@ -48,7 +48,7 @@ class Dims:
         # A pad lies on diffusion of the other strip up to this many lanes away.
         self.pad_reach = math.ceil((self.pad_poly[0] + self.poly_to_diff + self.diff_end) / row.LANE - 1e-6) - 1
 
-        problems = []
+        problems = row.check(rules)
         if row.LANE - self.gate - contact < rules["licon.11"] - SLACK:
             problems.append("lanes are too close for a diffusion contact beside a gate (licon.11)")
         if round(row.GATE_LENGTH, 4) != rules["poly.1a"]:

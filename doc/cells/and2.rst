@@ -146,20 +146,23 @@ mean over the four vectors and its range.
      - 129.7 (10)
      - 196.0 (10)
    * - energy per cycle from VPWR, mean (fJ)
-     - 68.63
+     - 68.62
      - 55.14
    * - energy per cycle from VPWR, least to greatest vector (fJ)
-     - 67.33 (11) to 69.82 (00)
+     - 67.33 (11) to 69.81 (00)
      - 54.16 (11) to 56.21 (00)
 
 These figures were made by ``python3 benches/and2_sizing.py tt`` and
-``python3 benches/and2_sizing.py ss`` after
-``signoff extract signoff/birail.toml birail__and2_1``, at commit 95bb27d.
+``python3 benches/and2_sizing.py ss`` after ``python3 -m birail views and2``
+and ``signoff extract signoff/birail.toml birail__and2_1``, at commit 5e6dbc6
+(the drawing with two access points on every pin). The same benches at commit
+95bb27d, before the pins were stretched, gave the same delays and at most
+0.01 fJ more energy in this table.
 
 The slow vectors are 01 and 11, whose rising rail discharges through two
 series devices (MNan and MNb, or MNa and MNb). Vectors 00 and 10 discharge
 ``wf`` through MNbn alone. Y and Y_N rose in the cycles of their vectors only,
-and the idle output stayed within 11 mV of ground.
+and the idle output stayed within 10 mV of ground.
 
 The vectors with B = 0 draw more than those with B = 1. The range is 3.6% of
 the greatest vector at both corners, more than the 2.0% NED bound. That row is
@@ -170,8 +173,8 @@ What the figures leave out
 --------------------------
 
 - Pin energy of the inputs and the clock. The sources here are ideal, so the
-  charge that the pins take is not counted. The vector bench of the next
-  stage measures it through the supplies of two-inverter driver chains.
+  charge that the pins take is not counted. The vector bench step
+  measures it as the charge into each pin while its driver holds it high.
 - The NED over all ordered vector pairs, which also comes with that bench.
 - Input slew from real drivers. The delays are taken from an ideal 60 ps
   clock ramp.

@@ -11,25 +11,29 @@ and `_4`, all on the row described in `doc/row.rst`.
 
 ## Set-up
 
-The package needs Python 3.11 with numpy, scipy and pytest, and these tools on `PATH`:
-Magic, Netgen, ngspice, KLayout and `signoff`, the project's sign-off command. `PDK_ROOT`
-must point at a folder that holds `sky130A`. On a fresh machine:
+The package needs Python 3.11 with pip, and these tools on `PATH`: Magic, Netgen, ngspice,
+KLayout, OpenROAD and `signoff`, the project's sign-off command. `PDK_ROOT` must point at a
+folder that holds `sky130A`, and `FLOW_HOME` at OpenROAD-flow-scripts' `flow` folder, whose
+sky130hs platform holds the technology LEF for this row. On a fresh machine:
 
-    make          # every cell and its views into build/
+    make          # installs the package and pytest, then every cell and its views into build/
     make test     # pytest, then signoff run signoff/birail.toml
 
-`.ci/run` installs the Python packages and runs `make test`. Only a run of `signoff`
-whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`, the list of what is not met or not built yet,
-and CI prints that list.
+`make` installs the package in editable form with its test extras (`pip install -e '.[test]'`)
+into the `python3` on `PATH`, so a virtual environment works as well as the system's Python.
+`.ci/run` checks the tools and runs `make` and `make test`. Only a run of `signoff` whose
+last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, the list of what is not met or not built yet, and CI prints
+that list.
 
 ## Other targets
 
 | target | does |
 |---|---|
+| `make install` | the package and the Python packages it imports, again after a change to `pyproject.toml` |
 | `make views` | copies the views just built over the committed `cdl/`, `lef/` and `verilog/` |
 | `make extract` | `signoff extract` of every cell into `build/extracted/` |
-| `make ci-time` | the whole CI under `taskset -c 0,1`, with its wall time in `build/times.csv` |
+| `make ci-time` | the whole CI under `taskset -c 0,1`, with its wall time in `build/times.csv`; fails past 60 minutes |
 
 After a change to a description, run `make views` and commit the views with it, because
 signoff compares the committed views with fresh ones.
@@ -38,7 +42,7 @@ signoff compares the committed views with fresh ones.
 
 | path | holds |
 |---|---|
-| `birail/` | the package: row, rule table reader, descriptions, CDL, layout generator, Verilog |
+| `birail/` | the package: row, rule table reader, descriptions, CDL, layout generator, Verilog, LEF reader |
 | `cells/` | descriptions |
 | `rules/sky130.toml` | the kit's rules that the generator uses, by the kit's rule names |
 | `cdl/`, `lef/`, `verilog/` | generated views, each naming its generator in its first line |
