@@ -164,7 +164,7 @@ def parse(data, source="<description>"):
             name, entry["type"], entry["drain"], entry["gate"], entry["source"],
             _width(source, name, "seed", entry["seed"]),
             None if optimised is None else _width(source, name, "optimised", optimised)))
-    names = [d.name for d in devices]
+    names = [device.name for device in devices]
     if len(set(names)) != len(names):
         _fail(source, "a device name is used twice")
 

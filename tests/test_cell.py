@@ -18,7 +18,7 @@ def case(**changes):
 
 
 def test_library_reads():
-    names = {c.name for c in cell.library()}
+    names = {description.name for description in cell.library()}
     assert {"birail__and2_1", "birail__tap_1", "birail__fill_1"} <= names
 
 

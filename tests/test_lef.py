@@ -9,7 +9,7 @@ COMMITTED = sorted((ROOT / "lef").glob("birail__*.lef"))
 
 def judged(path):
     masters = lef.read([path])
-    return lef.faults(masters, [c for c in cell.library() if c.name in masters], rules.table())
+    return lef.faults(masters, [description for description in cell.library() if description.name in masters], rules.table())
 
 
 # COMMITTED LEF THROUGH OPENROAD
@@ -17,7 +17,7 @@ def judged(path):
 def test_committed_lefs_read_clean():
     masters = lef.read(COMMITTED)
     library = cell.library()
-    assert {c.name for c in library} == set(masters)
+    assert {description.name for description in library} == set(masters)
     assert lef.faults(masters, library, rules.table()) == []
     assert masters["birail__and2_1"].kind == "CORE"
     assert masters["birail__tap_1"].kind == "CORE_WELLTAP"
