@@ -90,6 +90,10 @@ def check(rules):
     if PSTRIP[0] - NSTRIP[1] < 2 * rules["licon.14"] + rules["licon.1"] - slack:
         problems.append("there is no room for a poly contact between the strips (licon.14)")
 
+    # RAILS
+    if LI_RAIL_WIDTH < rules["li.1"] - slack:
+        problems.append("the li1 strip under each rail is narrower than li.1")
+
     # WELLS
     if NWELL_BOTTOM - NSTRIP[1] < rules["difftap.9"] - slack:
         problems.append("the n strip is too near the n-well (difftap.9)")

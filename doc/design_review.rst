@@ -1,149 +1,172 @@
-Design review of the plan
-=========================
+Design review table
+===================
 
-The nine faults below were found in a review of the plan before any design
-work began. Most failing cases come from small pre-layout ngspice decks of
-AND2 and AO22 with the kit's combined models and 4 fF loads. The plan has
-been corrected for each fault, and the last column names the test or stage
-that covers it.
+The plan was reviewed before any design work, and again when the first
+cells landed. The failing cases of both rounds, with the figures measured
+for them, are in the document Design review of the architecture plan
+(faults 1 to 9 in its first part, 10 to 22 in its section Review at the
+first landing). Those figures came from decks outside this repository, so
+they are not repeated here. This table gives, for each fault, what we
+changed and the test, run or pending row that covers it. A fault without a
+test or run stays as a row of ``signoff/pending`` until the part it
+concerns is built.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 14 32 8 28 20
+   :widths: 4 20 40 36
 
    * - No.
      - Fault
-     - Failing case
-     - Severity
      - Fix
      - Cover
    * - 1
      - Pin energy measured as net charge
-     - A return-to-zero pin gives back over a period the charge it took
-       (CLK takes 4.85 fC on its rise and -0.002 fC net). The clock and input
-       energy (8.7 fJ and 6.8 fJ) dropped out of ``energy_fj``, about a
-       quarter of the 62.5 fJ per cycle at tt.
-     - High
-     - Every input and clock driver chain has its own supply, and an unloaded
-       copy of each chain runs in the same deck. The pin energy is the
-       difference, checked against a known capacitor at C times Vdd squared
-       per rising edge.
-     - Stage 2 (vector bench). Listed in ``signoff/pending`` until then.
+     - A return-to-zero pin gives back over a period what it took, so the
+       pin energy is the supply voltage times the charge into the pin while
+       its driver holds it high (fault 13 replaced the driver-copy method).
+     - Pending ``review:1`` until the vector bench step.
    * - 2
      - Vdd squared on nodes charged through an nfet
-     - ``wt``, ``wf``, ``eq``, ``z`` and the inner DPDN nodes end precharge
-       at about 1.1 V (tt) and 0.9 V (ss). Counting them at C times Vdd
-       squared overstates AND2 by 18 to 25% and AO22 by 27%, which fails the
-       10% estimate row on a clean copy.
-     - High
-     - From the first version such nets carry an effective capacitance of
-       C times Vswing over Vdd, with Vswing per node class calibrated per
-       corner beside gn, gp, dn and dp. The 10% bound stays.
-     - Stage 5 (net-transition estimate). Listed in ``signoff/pending``
-       until then.
+     - Nodes that charge through an nfet carry C times Vswing over Vdd in
+       the estimate, with Vswing calibrated per node class and corner.
+     - Pending ``review:2`` until the estimate step.
    * - 3
      - Folded nfet fingers under the model floor
-     - On the kit's 3.33 um row (0.74 um nfet strip) a 0.80 um footer folds
-       into two 0.40 um fingers, which pass the 0.36 um rule and LVS.
-       Extraction keeps each finger, and ngspice finds no valid model at
-       W = 0.40 or 0.41 um, which stops the optimiser.
-     - High
-     - Our row's strips hold 0.84 um per finger, and the generator refuses
-       any finger under 0.42 um. A candidate that fails to draw, extract or
-       simulate counts as a penalty, and five failures stop the run.
-     - ``tests/test_cell.py::test_finger_floor`` (0.41 um refused, 0.42 um
-       accepted) and ``tests/test_layout.py::test_finger_count`` (widths
-       just under and just over one 0.84 um strip).
+     - Our strips hold one finger of 0.84 um, and the description reader
+       and the generator refuse a finger under 0.42 um.
+     - ``tests/test_cell.py``: ``test_finger_floor`` (0.41 um refused,
+       0.42 um accepted), ``test_finger_floor_after_folding`` (two
+       placements of 0.82 um), ``test_fingers_at_strip_edge`` (0.84 um is
+       one finger, 0.85 um two), and ``tests/test_layout.py``:
+       ``test_finger_under_floor_refused`` (0.41 um refused by the
+       generator) and ``test_finger_count`` (0.84, 1.26 and 1.70 um give
+       one, three and three fingers). The penalty for a candidate that
+       fails to draw comes with the sizing loop.
    * - 4
      - Equaliser fault crashes the build
-     - Deleting one equaliser half made the description checker reject the
-       broken pair and the stub net ``eq``. ``make cells`` then failed before
-       any NED was simulated, and signoff counts such a crash as no catch.
-     - High
-     - Pairs are declared in the description, and the patch deletes the
-       device together with its pair declaration. A net with one terminal is
-       legal, and a pytest case builds a copy with each fault patch applied.
-     - ``tests/test_cell.py::test_stub_net`` (a net with one terminal is
-       accepted). The fault patch and its build test come in stage 2
-       (vector bench) and are listed in ``signoff/pending`` until then.
+     - Pairs are declared in the description, a net with one terminal is
+       legal, and the fault patch deletes the device and its pair together.
+     - ``tests/test_cell.py::test_stub_net``. The patch and its build test
+       are pending ``review:4`` until the XOR2 and MUX2 step.
    * - 5
      - Single-rail Liberty functions contradict the rail arcs
-     - Y_N = ``CLK & !(A & B)`` is negative unate in A and B and does not
-       use A_N or B_N, while the planned arcs run from A_N and B_N and rise
-       only. signoff's Liberty check finds arcs from unused pins and misses
-       A to Y_N, which cannot be measured under ``precharge = "!CLK"``.
-     - High
-     - Every output is a positive function of CLK and the rail pins (for
-       AND2, Y = ``CLK & A & B`` and Y_N = ``CLK & (B_N | A_N & B)``, see
-       case 3 below). The
-       converter carries setup and hold on A against the rising edge of CLK
-       and passes signoff and OpenSTA alone before it enters the block.
-     - The AND2 Verilog model uses positive rail functions, and signoff's
-       logic check of it runs in CI from stage 1. Liberty and its arcs come
-       in stage 3 and are listed in ``signoff/pending`` until then.
+     - Every output is a positive function of CLK and the rail pins.
+     - The AND2 Verilog model, judged by signoff's logic check in CI. Liberty
+       and its arcs are pending ``review:5`` until the characteriser step.
    * - 6
      - CI over 60 minutes on 2 cores
-     - The plan's budgets give about 44 CPU minutes of characterisation, 34
-       of spec benches and 34 of fault copies, at least 74 wall minutes on
-       2 cores with the block and installs. AO22's 337-cycle bench took 80 s
-       and 415 MB against budgets of 60 s and 300 MB.
-     - High
-     - Each cell and corner has one bench session and each figure its own
-       spec row, characterisation uses a 5 x 5 grid, and ``.save`` keeps only
-       supplies, sense nodes and outputs. The bench budget becomes 90 s and
-       600 MB, and ``make ci-time`` records the CI time under
-       ``taskset -c 0,1`` against 60 minutes.
-     - ``make ci-time`` records the 2-core CI time from stage 1 on. The
-       bench and characterisation budgets it bounds come in stages 2 and 3,
-       and the fault is listed in ``signoff/pending`` until then.
+     - One bench session per cell and corner, one spec row per cell and
+       figure, a 5 x 5 characterisation grid, and a CI budget on 2 cores.
+     - ``make ci-time`` runs CI under ``taskset -c 0,1``, records the time in
+       ``build/times.csv`` and fails past 60 minutes. The bench and
+       characterisation budgets are pending ``review:6``.
    * - 7
      - Seed comparison misses at ss by construction
-     - The loop held delay equal to the seed's at tt, while the rows judge
-       the worst delay at tt and ss. The nfet stack slows 1.50 to 1.55 times
-       from tt to ss and the pfets 1.24 times, so a resized AND2 lands 2 to
-       3% slower at ss (CLK to Y_N at tt and ss, seed 107.6 and 166.3 ps,
-       narrower sizing 118.3 and 188.5 ps).
-     - High
-     - The loop holds the rows' ``delay_ps`` at tt and at ss 1% under the
-       seed's, and the full bench confirms both corners before widths are
-       written. The rows are ratios of optimised over seed, at most 1.0.
-     - Stage 6 (sizing loop). Listed in ``signoff/pending`` until then.
+     - The loop holds the worst delay at tt and ss 1% under the seed's, and
+       the rows are ratios of optimised over seed.
+     - Pending ``review:7`` until the sizing loop step.
    * - 8
      - 2% NED leaves 0.15 fF for layout
-     - The pre-layout AND2 already has an NED of 1.2% (tt) and 1.0% (ss),
-       because ``z`` and ``n1`` recharge only while the previous inputs are
-       still high. The remaining 0.49 fJ is 0.15 fF (about 2.5 um of met1),
-       and AND2's series and parallel sides cannot be mirrored.
-     - Medium
-     - Each rail pair gets a capacitance budget from the bound and the
-       measured pre-layout NED, and the generator pads the lighter rail with
-       a matched stub until ``rail_delta_ff`` is within it. Faults are
-       planted on XOR2, whose rails mirror.
-     - Stage 2 (vector bench). Listed in ``signoff/pending`` until then.
+     - A rail capacitance budget for every pair and matched padding stubs.
+     - Pending ``review:8`` until the XOR2 and MUX2 step.
    * - 9
      - Clock-gated sets taken as leakage only
-     - With the clock held in precharge the inputs still switch, one rail
-       per pair per cycle. A 0.42 um gate takes 0.95 fC, and gated AND2 draws
-       at least 3.4 fJ per cycle at its pins, about a thousand times its
-       leakage.
-     - Medium
-     - The estimate error is also reported per cell on the gated sets
-       (``estimate_gated_error_pct``, a stretch row beside the binding
-       full-activity row). Gated AND2 is the check point for the input-pin
-       term.
-     - Stage 2 (vector bench). Listed in ``signoff/pending`` until then.
+     - The estimate error is also reported on the clock-gated sets, as a
+       stretch row.
+     - Pending ``review:9`` until the vector bench and estimate steps.
 
-The corrected design is described in birail architecture (sections The row,
-Benches and figures, The net-transition estimate, The sizing loop, Rail
-balance, Sign-off and Budgets). A fault without its cover stays as a row in
-``signoff/pending``, and the row is removed when the test named here exists.
+Review at the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 40 36
+
+   * - No.
+     - Finding
+     - Fix
+     - Cover
+   * - 10
+     - Row cells cannot be placed in flipped rows
+     - Every cell LEF has SYMMETRY X Y, and the site keeps SYMMETRY Y.
+     - ``tests/test_lef.py``: ``test_committed_lefs_read_clean`` (every
+       master as OpenROAD reads it) and ``test_symmetry_y_alone_is_refused``.
+   * - 11
+     - The tap's supply ports vanish in OpenROAD
+     - The LEF writer leaves well shapes out of every port, so the tap's
+       VPWR and VGND hold only li1 and metal 1.
+     - ``tests/test_lef.py``: ``test_tap_supply_ports_keep_their_metal`` and
+       ``test_well_shape_in_a_supply_port_fails_the_read`` (ODB-0176 fails
+       the read).
+   * - 12
+     - The routed GDS puts the routing on the wrong layers
+     - The block platform carries layer tags that KLayout 0.30 reads.
+     - Pending ``review:12`` until the first routed block.
+   * - 13
+     - The driver-copy pin energy reads high on a capacitor
+     - Pin energy is the pin charge while the driver holds the pin high.
+     - Pending ``review:13`` until the vector bench step.
+   * - 14
+     - AND2 deviates by more than the bound before layout
+     - The bench splits the energy per vector by supply and pin, and AND2's
+       circuit is settled on the schematic before the dense redraw.
+     - Pending ``review:14`` and ``birail:spec:ned_and2`` until the vector
+       bench step.
+   * - 15
+     - AND2 uses half the density it could, with unequal rails and one
+       access point a pin
+     - Every signal pin now covers two free track crossings. The dense
+       generator and the mirrored redraw come later.
+     - Pins: ``tests/test_lef.py::test_one_access_point_is_refused`` and the
+       access point tests beside it, ``tests/test_layout.py``
+       (``test_and2_size_and_pins``). Density and mirroring are pending
+       ``review:15`` and ``plan:dense_generator``.
+   * - 16
+     - Own checks that cannot fail, and own re-judging of signoff's checks
+     - The generator's spacing, notch and short pass and the committed-CDL
+       test are removed. Every branch of the stick parser, the folding, the
+       pad placement, the row check, the rule reader and the bench scripts
+       has a case just past its limit, and the late-B bench fails unless
+       Y_N waits for B.
+     - ``tests/test_stick.py``, ``tests/test_row.py``,
+       ``tests/test_rules.py``, ``tests/test_layout.py`` and
+       ``tests/test_benches.py``.
+   * - 17
+     - Cascade timing breaks the sampling cells
+     - The flip-flop and converter benches hold their data valid before the
+       sampling edge.
+     - Pending ``review:17`` until the flip-flop and round slice steps.
+   * - 18
+     - Two full timings break the session budget
+     - Pair sequences in cascade timing, setup timing for delay alone.
+     - Pending ``review:18`` until the vector bench step.
+   * - 19
+     - Shared lanes cannot hold every width the loop may choose
+     - A shared lane has its own finger maximum of 0.70 um.
+     - Pending ``review:19`` until the dense generator step.
+   * - 20
+     - Pin charge and the driver's supply disagree on a Miller pin
+     - The bench compares the two at one point and states the difference.
+     - Pending ``review:20`` until the vector bench step.
+   * - 21
+     - A 1% schematic target for AND2 has no known circuit
+     - No schematic target beyond the specification's bound, every attempt
+       kept with its figures, each input late in turn.
+     - Pending ``review:21`` until the vector bench step.
+   * - 22
+     - The flattest clean schematics fail once diffusion and imbalance are
+       added
+     - A circuit is chosen with diffusion areas, both arrival orders and
+       0.4 fF on either side of each pair, and must keep its function.
+     - Pending ``review:22`` until the vector bench step.
 
 Cases from the second review
 ----------------------------
 
-A second reading of the plan raised three more cases. Each was run in the
-shortest simulation we have, or is kept open until the part it concerns is
-built.
+A second reading of the plan raised three more cases.
 
 .. list-table::
    :header-rows: 1
@@ -158,23 +181,26 @@ built.
        energy of ``z`` and ``n1``, which recharge only in a short overlap when
        the inputs come from precharge gates on the same clock.
      - Not simulated. It needs the vector bench with every ordered vector
-       pair, which does not exist yet.
-     - Open, listed in ``signoff/pending`` (``case:1``) for stage 2, where
-       the ordered pairs are also to be run with inputs from precharge gates.
+       pair.
+     - Open, pending ``case:1`` until the vector bench step.
    * - 2
      - Flip-flop hold taken with D_N rising as D falls is too short, because
        D falling alone leaves no path from ``wt`` or ``wf`` to ``z``.
      - Not simulated. The flip-flop is not drawn yet.
-     - Open, listed in ``signoff/pending`` (``case:2``). Hold is to be
-       characterised with the high rail falling and the other held low as
-       well as with the swap, and the longer kept.
+     - Open, pending ``case:2``. Hold is to be characterised with the high
+       rail falling and the other held low as well as with the swap, and the
+       longer kept.
    * - 3
      - AND2's Y_N written as ``CLK & (A_N | B_N)`` rises in Verilog before the
        circuit can, and Liberty has no B to Y_N arc.
-     - Held. On the extracted AND2 at tt with (A,B) = 01, Y_N rose 159 ps
-       after B whether B came 300 ps or 800 ps after A_N (at ss 251 ps and
-       240 ps), so Y_N waits for B. Run: ``python3 benches/and2_late_b.py tt``
-       and ``ss`` at commit 044f54c, after ``make extract``.
+     - Held. On the extracted AND2 with (A,B) = 01, Y_N rose 159.4 and
+       156.8 ps after B at tt when B came 300 and 800 ps after A_N, and
+       250.6 and 239.5 ps after B at ss, so Y_N waits for B. Run:
+       ``python3 benches/and2_late_b.py tt`` and ``ss`` after
+       ``python3 -m birail views and2`` and
+       ``signoff extract signoff/birail.toml birail__and2_1``, at commit
+       5e6dbc6. The script exits non-zero unless Y_N rises after B in both
+       cycles.
      - Fixed. Y_N is ``CLK & (B_N | A_N & B)`` in the description and the
        Verilog model, so Liberty will carry a B to Y_N arc. AO22's Y_N is to
        be read from its drawn network in the same way (its row in

@@ -2,10 +2,39 @@ import pytest
 
 from birail import cell, row, rules
 from birail.layout import LayoutError, draw
+from birail.layout.draw import Dims, _pads_clash
+from birail.layout.geometry import UNIT
+from conftest import ROOT
+
+INVERTER = ROOT / "tests" / "cases" / "layout_inverter.toml"
 
 
-def and2():
-    return cell.load("and2")
+def and2(**layout):
+    description = cell.load("and2")
+    description.layout = {**description.layout, **layout}
+    return description
+
+
+def inverter(**layout):
+    description = cell.read(INVERTER)
+    description.layout = {**description.layout, **layout}
+    return description
+
+
+def rules_with(changes):
+    table = rules.table()
+    values = {name: table[name] for name in rules.USED}
+    values.update(changes)
+    return rules.Rules(values, "case")
+
+
+def route_areas(layout):
+    areas = []
+    for shape in layout.shapes:
+        if shape.layer == "metal1" and shape.net not in ("VGND", "VPWR"):
+            x0, y0, x1, y1 = shape.um()
+            areas.append((x1 - x0) * (y1 - y0))
+    return areas
 
 
 def gate_lanes(layout, device):
@@ -81,3 +110,204 @@ def test_generator_reads_rule_table():
     values["licon.11"] = 0.09      # a contact 0.24 um from a gate centre keeps 0.08 um
     with pytest.raises(LayoutError, match="licon.11"):
         draw(and2(), rules.Rules(values, "case"))
+
+
+# DIMS CLAUSES
+# rule changes, row constants, and the word of the refusal, or None
+DIMS_LIMITS = {
+    "licon.11 at limit": ({"licon.11": 0.08}, {}, None),
+    "licon.11 past": ({"licon.11": 0.085}, {}, "licon.11"),
+    "poly.1a as the row": ({"poly.1a": 0.155}, {"GATE_LENGTH": 0.155}, None),
+    "poly.1a off the row": ({"poly.1a": 0.155}, {}, "poly.1a"),
+    "gate length off poly.1a": ({}, {"GATE_LENGTH": 0.16}, "poly.1a"),
+    "m1.2 at limit": ({"m1.2": 0.14}, {}, None),
+    "m1.2 past": ({"m1.2": 0.145}, {}, "m1.2"),
+    "ct.2 at limit": ({"ct.2": 0.2}, {}, None),
+    "ct.2 past": ({"ct.2": 0.205}, {}, "ct.2"),
+}
+
+
+@pytest.mark.parametrize("changes, constants, word", DIMS_LIMITS.values(), ids=DIMS_LIMITS.keys())
+def test_dims_limits(monkeypatch, changes, constants, word):
+    for name, value in constants.items():
+        monkeypatch.setattr(row, name, value)
+    if word is None:
+        Dims(rules_with(changes))
+    else:
+        with pytest.raises(LayoutError, match=word):
+            Dims(rules_with(changes))
+
+
+# NUMBERS FROM RULES
+
+def test_break_lanes_from_difftap_3():
+    assert Dims(rules_with({"difftap.3": 0.47})).break_lanes == 3
+    assert Dims(rules_with({"difftap.3": 0.475})).break_lanes == 4
+    draw(and2(), rules_with({"difftap.3": 0.47}))
+    with pytest.raises(LayoutError, match="under 4 lanes"):
+        draw(and2(), rules_with({"difftap.3": 0.475}))
+
+
+def test_pad_reach_from_poly_4():
+    assert Dims(rules_with({"poly.4": 0.22})).pad_reach == 1
+    assert Dims(rules_with({"poly.4": 0.225})).pad_reach == 2
+
+
+def test_bar_from_li_1(monkeypatch):
+    monkeypatch.setattr(row, "LI_RAIL_WIDTH", 0.18)
+    assert Dims(rules_with({"li.1": 0.17})).bar == 0.085
+    assert Dims(rules_with({"li.1": 0.18})).bar == 0.09
+    # half of 0.175 um is rounded up to the 5 nm grid
+    assert Dims(rules_with({"li.1": 0.175})).bar == 0.09
+
+
+def test_finger_strap_from_li_1(monkeypatch):
+    # the two MNfoot fingers share one pad height, so a horizontal li1 strap joins them
+    monkeypatch.setattr(row, "LI_RAIL_WIDTH", 0.18)
+    layout = draw(and2(), rules_with({"li.1": 0.18}))
+    bars = [shape for shape in layout.shapes if shape.layer == "locali" and shape.net == "CLK"]
+    assert min(min(bar.x1 - bar.x0, bar.y1 - bar.y0) for bar in bars) == round(0.18 / UNIT)
+
+
+def test_pad_li_from_li_6():
+    assert Dims(rules_with({"li.6": 0.0561})).pad_li == 0.165
+    assert Dims(rules_with({"li.6": 0.0578})).pad_li == 0.17
+    # a value off the grid is rounded up
+    assert Dims(rules_with({"li.6": 0.0562})).pad_li == 0.17
+    draw(and2(), rules_with({"li.6": 0.06}))
+
+
+def test_wire_from_m1_1():
+    assert Dims(rules_with({"m1.1": 0.23})).wire[1] == pytest.approx(0.115)
+    wide = rules_with({"m1.1": 0.24, "m1.2": 0.13})
+    assert Dims(wide).wire[1] == pytest.approx(0.12)
+    layout = draw(and2(), wide)
+    assert {shape.y1 - shape.y0 for shape in layout.shapes
+            if shape.layer == "metal1" and shape.net not in ("VGND", "VPWR")} == {round(0.24 / UNIT)}
+
+
+def test_routes_keep_met1_area():
+    assert min(route_areas(draw(and2(), rules.table()))) >= 0.083
+    # the shortest routes grow to m1.6, and by no more than a grid step at each end
+    layout = draw(and2(), rules_with({"m1.6": 0.5}))
+    assert 0.5 - 1e-9 <= min(route_areas(layout)) < 0.5 + 2 * UNIT * 0.23
+    assert all(len(spots) >= 2 for spots in layout.pins.values())
+
+
+def test_pads_clash_from_poly_2():
+    assert not _pads_clash(Dims(rules_with({"poly.2": 0.21})), 2, 0.0)
+    assert _pads_clash(Dims(rules_with({"poly.2": 0.215})), 2, 0.0)
+    dims = Dims(rules.table())
+    assert _pads_clash(dims, 1, 0.0)
+    assert not _pads_clash(dims, 1, 0.54)
+    assert _pads_clash(dims, 1, 0.535)
+
+
+def test_drawn_pads_clash():
+    draw(and2(), rules_with({"poly.2": 0.21}))
+    with pytest.raises(LayoutError, match="nearer than poly.2"):
+        draw(and2(), rules_with({"poly.2": 0.215}))
+    with pytest.raises(LayoutError, match="pads at lanes 2 and 3 are nearer than poly.2"):
+        draw(inverter(n="Y _ MN VGND .", p=". Y _ MP VPWR"), rules.table())
+
+
+# PADS AND DIFFUSION
+
+def test_inverter_draws():
+    layout = draw(inverter(), rules.table())
+    assert layout.width == 1.92
+    assert set(layout.pins) == {"A", "Y"}
+    assert all(len(spots) >= 2 for spots in layout.pins.values())
+
+
+@pytest.mark.parametrize("device, track", [("MN", 3), ("MP", 5)])
+def test_pad_too_near_its_diffusion(device, track):
+    # a 0.705 um finger leaves exactly licon.14 between the pad contact and its
+    # diffusion; the spacers keep the pad's li1 clear of the source contact
+    description = inverter(n="Y _ MN _ VGND", p="Y _ MP _ VPWR", pads={device: track})
+    draw(description, rules.table(), {device: 0.705})
+    with pytest.raises(LayoutError, match=f"pad of {device} too near its diffusion \\(licon.14\\)"):
+        draw(description, rules.table(), {device: 0.71})
+
+
+def test_pad_li_beside_a_contact():
+    # with a 0.705 um finger the pad's li1 on track 3 ends 0.165 um above the
+    # li1 of the two-contact source on the next lane
+    description = inverter(pads={"MN": 3})
+    draw(description, rules_with({"li.3": 0.165}), {"MN": 0.705})
+    with pytest.raises(LayoutError, match="too near the li1 of the contact at lane 3 \\(li.3\\)"):
+        draw(description, rules_with({"li.3": 0.17}), {"MN": 0.705})
+
+
+def test_and2_pads_at_licon_14():
+    # the p gates of AND2 sit 0.425 um from their track-4 pads, the row's own licon.14 limit
+    draw(and2(), rules_with({"licon.14": 0.425}))
+    with pytest.raises(LayoutError, match="licon.14"):
+        draw(and2(), rules_with({"licon.14": 0.43}))
+
+
+# a gate of one strip whose pad lies over the other strip, with that
+# strip's diffusion one lane (refused) or two lanes (drawn) away
+POLY_4 = {
+    "n pad, p diffusion a lane away": ("Y _ MN VGND . . .", ". . . Y MP VPWR .", {"MN": 5}, "p"),
+    "n pad, p diffusion two lanes away": ("Y _ MN VGND . . .", ". . . . Y MP VPWR", {"MN": 5}, None),
+    "p pad, n diffusion a lane away": (". . . Y MN VGND .", "Y _ MP VPWR . . .", {"MP": 3}, "n"),
+    "p pad, n diffusion two lanes away": (". . . . Y MN VGND", "Y _ MP VPWR . . .", {"MP": 3}, None),
+}
+
+
+@pytest.mark.parametrize("n, p, pads, strip", POLY_4.values(), ids=POLY_4.keys())
+def test_pad_on_other_diffusion(n, p, pads, strip):
+    description = inverter(n=n, p=p, pads=pads)
+    if strip is None:
+        draw(description, rules.table())
+    else:
+        with pytest.raises(LayoutError, match=f"pad at lane 2 lies on {strip} diffusion \\(poly.4\\)"):
+            draw(description, rules.table())
+
+
+def test_pad_reach_in_drawing():
+    description = inverter(n="Y _ MN VGND . . .", p=". . . . Y MP VPWR", pads={"MN": 5})
+    draw(description, rules_with({"poly.4": 0.22}))
+    with pytest.raises(LayoutError, match="poly.4"):
+        draw(description, rules_with({"poly.4": 0.225}))
+
+
+def test_layout_without_n_strip():
+    description = inverter()
+    del description.layout["n"]
+    with pytest.raises(LayoutError, match="layout has no n strip"):
+        draw(description, rules.table())
+
+
+def test_strips_of_unequal_length():
+    with pytest.raises(LayoutError, match="the strips have 5 and 4 lanes"):
+        draw(inverter(n="Y _ MN VGND ."), rules.table())
+
+
+# PINS
+
+def test_pin_left_with_one_access_point():
+    routes = dict(and2().layout["route"])
+    routes["n1"] = routes["n1"] + [{"track": 6, "lanes": [31, 41]}]
+    with pytest.raises(LayoutError, match="pin A has 1 access point"):
+        draw(and2(route=routes), rules.table())
+
+
+def test_chosen_pin():
+    assert draw(and2(pins={"CLK": [34, 7]}), rules.table()).pins["CLK"][0] == (34, 7)
+    with pytest.raises(LayoutError, match="pin CLK at lane 34 and track 4 is no free crossing"):
+        draw(and2(pins={"CLK": [34, 4]}), rules.table())
+    with pytest.raises(LayoutError, match="pin CLK has nothing at lane 33"):
+        draw(and2(pins={"CLK": [33, 6]}), rules.table())
+
+
+def test_tap_width():
+    description = cell.load("tap")
+    assert draw(description, rules.table()).width == 0.96
+    draw(description, rules_with({"licon.5a": 0.08}))
+    with pytest.raises(LayoutError, match="too narrow"):
+        draw(description, rules_with({"licon.5a": 0.085}))
+    description.sites = 1
+    with pytest.raises(LayoutError, match="too narrow"):
+        draw(description, rules.table())

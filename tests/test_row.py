@@ -1,5 +1,7 @@
 import re
 
+import pytest
+
 from birail import row, rules
 from conftest import ROOT
 
@@ -54,3 +56,67 @@ def test_row_check_catches_tighter_rule():
     values["difftap.9"] = 0.52            # n diffusion would come too near the n-well
     table = rules.Rules(values, "case")
     assert any("difftap.9" in problem for problem in row.check(table))
+
+
+def rules_with(changes):
+    table = rules.table()
+    values = {name: table[name] for name in rules.USED}
+    values.update(changes)
+    return rules.Rules(values, "case")
+
+
+# rule changes, row constants, and a word of the one report, or None
+LIMITS = {
+    "nsd.2 at edge clearance": ({"nsd.2": 0.38}, {}, None),
+    "nsd.2 past": ({"nsd.2": 0.385}, {}, "half nsd.2"),
+    "psd.2 at edge clearance": ({"psd.2": 0.38}, {}, None),
+    "psd.2 past": ({"psd.2": 0.385}, {}, "half psd.2"),
+    "nsd.1 at limit": ({"nsd.1": 0.5}, {}, None),
+    "nsd.1 past": ({"nsd.1": 0.505}, {}, "under nsd.1"),
+    "psd.1 at limit": ({"psd.1": 0.5}, {}, None),
+    "psd.1 past": ({"psd.1": 0.505}, {}, "under psd.1"),
+    "difftap.1 at limit": ({"difftap.1": 0.25}, {}, None),
+    "difftap.1 past": ({"difftap.1": 0.255}, {}, "difftap.1"),
+    "n strip holds a finger": ({}, {"NSTRIP": (0.32, 1.16)}, None),
+    "n strip too narrow": ({}, {"NSTRIP": (0.32, 1.155)}, "the n strip of 0.835 um holds no"),
+    "p strip holds a finger": ({}, {"PSTRIP": (2.17, 3.01)}, None),
+    "p strip too narrow": ({}, {"PSTRIP": (2.175, 3.01)}, "the p strip of 0.835 um holds no"),
+    "n strip at edge": ({}, {"NSTRIP": (0.315, 1.16)}, None),
+    "n strip past edge": ({}, {"NSTRIP": (0.31, 1.155)}, "nearer the row edge"),
+    "p strip at edge": ({}, {"PSTRIP": (2.17, 3.015)}, None),
+    "p strip past edge": ({}, {"PSTRIP": (2.18, 3.02)}, "nearer the row edge"),
+    "two least fingers": ({}, {"FINGER_MIN": 0.42}, None),
+    "least finger past half": ({}, {"FINGER_MIN": 0.425}, "two least fingers"),
+    "licon.14 at limit": ({"licon.14": 0.425}, {}, None),
+    "licon.14 past": ({"licon.14": 0.43}, {}, "licon.14"),
+    "li.1 at the rail strip": ({"li.1": 0.17}, {}, None),
+    "li.1 past": ({"li.1": 0.175}, {}, "narrower than li.1"),
+    "difftap.9 at limit": ({"difftap.9": 0.51}, {}, None),
+    "difftap.9 past": ({"difftap.9": 0.515}, {}, "difftap.9"),
+    "difftap.8 at limit": ({"difftap.8": 0.51}, {}, None),
+    "difftap.8 past": ({"difftap.8": 0.515}, {}, "difftap.8"),
+    "nwell.1 at limit": ({"nwell.1": 1.855}, {}, None),
+    "nwell.1 past": ({"nwell.1": 1.86}, {}, "nwell.1"),
+    "nwell.2a at limit": ({"nwell.2a": 3.33}, {}, None),
+    "nwell.2a past": ({"nwell.2a": 3.335}, {}, "nwell.2a"),
+    "difftap.10 at limit": ({"difftap.10": 0.94}, {}, None),
+    "difftap.10 past": ({"difftap.10": 0.945}, {}, "difftap.10"),
+    "difftap.11 at limit": ({"difftap.11": 0.94}, {}, None),
+    "difftap.11 past": ({"difftap.11": 0.945}, {}, "difftap.11"),
+    "lane 0 at a site centre": ({}, {"FIRST_LANE": 0.72}, None),
+    "lane 0 on the edge": ({}, {"FIRST_LANE": 0.24}, "diffusion at lane 0 comes 0.115 um from the cell edge"),
+    "lane 0 contact at edge clearance": ({"licon.5a": 0.32}, {}, None),
+    "lane 0 contact past": ({"licon.5a": 0.325}, {}, "diffusion at lane 0 comes 0.310 um"),
+    "lane 0 off the grid": ({}, {"FIRST_LANE": 0.96}, "not a site centre"),
+}
+
+
+@pytest.mark.parametrize("changes, constants, word", LIMITS.values(), ids=LIMITS.keys())
+def test_row_check_limits(monkeypatch, changes, constants, word):
+    for name, value in constants.items():
+        monkeypatch.setattr(row, name, value)
+    problems = row.check(rules_with(changes))
+    if word is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and word in problems[0], problems

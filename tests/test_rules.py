@@ -51,3 +51,16 @@ def test_value_must_be_positive(tmp_path):
     body = full_table().replace('"poly.2" = 0.21', '"poly.2" = "wide"')
     with pytest.raises(rules.RuleError, match="poly.2"):
         rules.table(write(tmp_path, body))
+
+
+@pytest.mark.parametrize("value", ["0", "0.0", "-0.21", "true"])
+def test_value_zero_or_less_refused(tmp_path, value):
+    body = full_table().replace('"poly.2" = 0.21', f'"poly.2" = {value}')
+    with pytest.raises(rules.RuleError, match="'poly.2' has no positive value"):
+        rules.table(write(tmp_path, body))
+
+
+def test_least_positive_value_reads(tmp_path):
+    # one step of the 5 nm grid
+    body = full_table().replace('"poly.2" = 0.21', '"poly.2" = 0.005')
+    assert rules.table(write(tmp_path, body))["poly.2"] == 0.005

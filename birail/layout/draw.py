@@ -24,12 +24,12 @@ class Dims:
     def __init__(self, rules):
         contact = rules["licon.1"] / 2
         self.half = contact                                            # half a licon
-        self.bar = max(rules["licon.1"], rules["li.1"]) / 2            # half width of an li1 bar
+        self.bar = _up(max(rules["licon.1"], rules["li.1"]) / 2)       # half width of an li1 bar
         self.mcon = rules["ct.1"] / 2
         self.pad_poly = (contact + rules["licon.8"], contact + rules["licon.8a"])
         self.li_end = rules["li.5"]
-        self.pad_li = round(max(contact + rules["li.5"], rules["li.6"] / (4 * self.bar)), 4)
-        self.wire = (self.mcon + rules["m1.5"], max(self.mcon + rules["m1.4"], rules["m1.1"] / 2))
+        self.pad_li = _up(max(contact + rules["li.5"], rules["li.6"] / (4 * self.bar)))
+        self.wire = (self.mcon + rules["m1.5"], _up(max(self.mcon + rules["m1.4"], rules["m1.1"] / 2)))
         self.wire_length = rules["m1.6"] / (2 * self.wire[1])          # least met1 length for its area
         self.diff_end = contact + rules["licon.5a"]
         self.gate = rules["poly.1a"] / 2
@@ -272,6 +272,14 @@ def draw(cell, rules, widths=None):
             near = other[max(0, index - dims.pad_reach):index + dims.pad_reach + 1]
             if overlaps and any(lane.kind != "empty" for lane in near):
                 raise LayoutError(f"{cell.source}: pad at lane {index} lies on {key} diffusion (poly.4)")
+        pad_bar = rect("locali", x - dims.bar, pad - dims.pad_li, x + dims.bar, pad + dims.pad_li)
+        for contact in terminals:
+            if contact.kind == "contact" and abs(contact.lane - index) <= 1 and contact.net != gates[0].net:
+                contact_bar = rect("locali", row.lane_x(contact.lane) - dims.bar, contact.low,
+                                   row.lane_x(contact.lane) + dims.bar, contact.high)
+                if _li_clash(dims, pad_bar, contact_bar):
+                    raise LayoutError(f"{cell.source}: pad at lane {index} lies too near the li1 of "
+                                      f"the contact at lane {contact.lane} (li.3)")
         for lane_before, y_before in pads:
             if _pads_clash(dims, index - lane_before, pad - y_before):
                 raise LayoutError(f"{cell.source}: pads at lanes {lane_before} and {index} "
@@ -294,8 +302,8 @@ def draw(cell, rules, widths=None):
         first_gate, second_gate = (_gate_at(strips, bar.lane) for bar in (first, second))
         if first_gate.device == second_gate.device and second.lane - first.lane == 2:
             y = (first.low + first.high) / 2
-            layout.add("locali", row.lane_x(first.lane) - dims.bar, y - dims.half,
-                       row.lane_x(second.lane) + dims.bar, y + dims.half, first_gate.net)
+            layout.add("locali", row.lane_x(first.lane) - dims.bar, y - dims.bar,
+                       row.lane_x(second.lane) + dims.bar, y + dims.bar, first_gate.net)
 
     # MET1 ROUTES
     for net, segments in spec.get("route", {}).items():
@@ -353,6 +361,10 @@ def _snap(value, direction):
     steps = value / UNIT
     steps = math.ceil(steps - 1e-6) if direction > 0 else math.floor(steps + 1e-6)
     return round(steps * UNIT, 4)
+
+
+def _up(value):
+    return _snap(value, 1)
 
 
 def _strip(key, height):
@@ -472,14 +484,18 @@ def _stretch(layout, terminals, port, lane, track):
                    row.lane_x(other.lane) + dims.bar, other.high, other.net)
               for other in terminals if other.net != port]
     others += [shape for shape in layout.shapes if shape.layer == "locali" and shape.net != port]
-    space = units(dims.li_space)
-    for other in others:
-        across = max(other.x0 - grown.x1, grown.x0 - other.x1)
-        along = max(other.y0 - grown.y1, grown.y0 - other.y1)
-        if across < space and along < space:
-            return False
+    if any(_li_clash(dims, grown, other) for other in others):
+        return False
     bar.cover(low, high)
     return True
+
+
+def _li_clash(dims, first, second):
+    """Two li1 shapes whose gap is under li.3 both across and along the lanes."""
+    space = units(dims.li_space)
+    across = max(second.x0 - first.x1, first.x0 - second.x1)
+    along = max(second.y0 - first.y1, first.y0 - second.y1)
+    return across < space and along < space
 
 
 def _draw_plain(cell, rules, dims):
