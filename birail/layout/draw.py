@@ -69,7 +69,6 @@ class Terminal:
     low: float
     high: float
     kind: str            # "contact", "pad"
-    strip: str = ""
 
     def cover(self, low, high):
         self.low = min(self.low, low)
@@ -219,7 +218,7 @@ def draw(cell, rules, widths=None):
                            x + dims.half, y + dims.half, lane.net)
             low = min(squares) - dims.half - dims.li_end
             high = max(squares) + dims.half + dims.li_end
-            terminal = Terminal(lane.net, index, low, high, "contact", key)
+            terminal = Terminal(lane.net, index, low, high, "contact")
             if lane.net in RAILS:
                 rail = RAILS[lane.net]
                 if (key == "n") != (lane.net == "VGND"):
