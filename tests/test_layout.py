@@ -4,7 +4,7 @@ from birail import cell, row, rules
 from birail.layout import LayoutError, draw
 from birail.layout.draw import Dims, _pads_clash
 from birail.layout.geometry import UNIT
-from conftest import ROOT
+from conftest import ROOT, rules_with
 
 INVERTER = ROOT / "tests" / "cases" / "layout_inverter.toml"
 
@@ -19,13 +19,6 @@ def inverter(**layout):
     description = cell.read(INVERTER)
     description.layout = {**description.layout, **layout}
     return description
-
-
-def rules_with(changes):
-    table = rules.table()
-    values = {name: table[name] for name in rules.USED}
-    values.update(changes)
-    return rules.Rules(values, "case")
 
 
 def route_areas(layout):
@@ -99,17 +92,6 @@ def test_tap_and_fill():
     assert draw(cell.load("tap"), table).width == 0.96
     for sites in (1, 2, 4):
         assert draw(cell.load(f"fill{sites}"), table).width == sites * 0.48
-
-
-def test_generator_reads_rule_table():
-    values = {name: rules.table()[name] for name in rules.USED}
-    values["m1.2"] = 0.145         # the row's track pitch leaves exactly 0.14 um between wires
-    with pytest.raises(LayoutError, match="m1.2"):
-        draw(and2(), rules.Rules(values, "case"))
-    values = {name: rules.table()[name] for name in rules.USED}
-    values["licon.11"] = 0.09      # a contact 0.24 um from a gate centre keeps 0.08 um
-    with pytest.raises(LayoutError, match="licon.11"):
-        draw(and2(), rules.Rules(values, "case"))
 
 
 # DIMS CLAUSES

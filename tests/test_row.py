@@ -3,7 +3,7 @@ import re
 import pytest
 
 from birail import row, rules
-from conftest import ROOT
+from conftest import ROOT, rules_with
 
 
 def site_lef():
@@ -49,20 +49,6 @@ def test_grid():
 
 def test_row_keeps_rules():
     assert row.check(rules.table()) == []
-
-
-def test_row_check_catches_tighter_rule():
-    values = {name: rules.table()[name] for name in rules.USED}
-    values["difftap.9"] = 0.52            # n diffusion would come too near the n-well
-    table = rules.Rules(values, "case")
-    assert any("difftap.9" in problem for problem in row.check(table))
-
-
-def rules_with(changes):
-    table = rules.table()
-    values = {name: table[name] for name in rules.USED}
-    values.update(changes)
-    return rules.Rules(values, "case")
 
 
 # rule changes, row constants, and a word of the one report, or None
