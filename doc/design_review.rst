@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-The plan was reviewed before any design work, and again when the first
-cells landed. The failing cases of both rounds, with the figures measured
-for them, are in the document Design review of the architecture plan
+The plan had two design reviews, one before any design work and one when
+the first cells landed. The failing cases of both rounds, with the figures
+measured for them, are in the document Design review of the architecture plan
 (faults 1 to 9 in its first part, 10 to 22 in its section Review at the
 first landing). Those figures came from decks outside this repository, so
 they are not repeated here. This table gives, for each fault, what we
