@@ -10,23 +10,28 @@ RUNS = sizing.ROOT / "build" / "and2_late_b"
 NAMES = ("a_n_1", "b_1", "y_n_1", "a_n_2", "b_2", "y_n_2", "y_peak")
 
 
+def fail(message):
+    sys.exit(f"and2_late_b: {message}")
+
+
 def read_measurements(text, log):
-    found = {m.group(1).lower(): m.group(2) for m in map(sizing.MEASUREMENT.match, text.splitlines()) if m}
+    found = {match.group(1).lower(): match.group(2)
+             for match in map(sizing.MEASUREMENT.match, text.splitlines()) if match}
     values = {}
     for name in NAMES:
         try:
             values[name] = float(found[name])
         except (KeyError, ValueError):
-            sizing.fail(f"measurement {name} missing or unreadable, see {log}")
+            fail(f"measurement {name} missing or unreadable, see {log}")
     return values
 
 
 def check_outputs(values, vdd):
     if values["y_peak"] > 0.1 * vdd:
-        sizing.fail(f"Y rose to {values['y_peak']:.3f} V for (A,B) = 01")
+        fail(f"Y rose to {values['y_peak']:.3f} V for (A,B) = 01")
     for cycle in (1, 2):
         if values[f"y_n_{cycle}"] <= values[f"b_{cycle}"]:
-            sizing.fail(f"Y_N does not wait for B in cycle {cycle}")
+            fail(f"Y_N does not wait for B in cycle {cycle}")
 
 
 def main():
