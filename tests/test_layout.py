@@ -214,11 +214,12 @@ def test_pad_too_near_its_diffusion(device, track):
 
 def test_pad_li_beside_a_contact():
     # with a 0.705 um finger the pad's li1 on track 3 ends 0.165 um above the
-    # li1 of the two-contact source on the next lane
+    # li1 of the two-contact source on the next lane, 0.07 um across, so the
+    # two corners are 0.179 um apart
     description = inverter(pads={"MN": 3})
-    draw(description, rules_with({"li.3": 0.165}), {"MN": 0.705})
+    draw(description, rules_with({"li.3": 0.175}), {"MN": 0.705})
     with pytest.raises(LayoutError, match="too near the li1 of the contact at lane 3 \\(li.3\\)"):
-        draw(description, rules_with({"li.3": 0.17}), {"MN": 0.705})
+        draw(description, rules_with({"li.3": 0.18}), {"MN": 0.705})
 
 
 def test_and2_pads_at_licon_14():

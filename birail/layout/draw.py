@@ -344,10 +344,10 @@ def draw(cell, rules, widths=None):
 
 
 def _pads_clash(dims, lanes_apart, rise):
-    """Two poly pads whose gap is under poly.2 both across and along the lanes."""
-    across = abs(lanes_apart) * row.LANE - 2 * dims.pad_poly[0]
-    along = abs(rise) - 2 * dims.pad_poly[1]
-    return across < dims.poly_space - SLACK and along < dims.poly_space - SLACK
+    """Two poly pads nearer than poly.2, measured corner to corner as the kit does."""
+    across = max(0.0, abs(lanes_apart) * row.LANE - 2 * dims.pad_poly[0])
+    along = max(0.0, abs(rise) - 2 * dims.pad_poly[1])
+    return math.hypot(across, along) < dims.poly_space - SLACK
 
 
 def _gate_at(strips, index):
@@ -490,11 +490,8 @@ def _stretch(layout, terminals, port, lane, track):
 
 
 def _li_clash(dims, first, second):
-    """Two li1 shapes whose gap is under li.3 both across and along the lanes."""
-    space = units(dims.li_space)
-    across = max(second.x0 - first.x1, first.x0 - second.x1)
-    along = max(second.y0 - first.y1, first.y0 - second.y1)
-    return across < space and along < space
+    """Two li1 shapes nearer than li.3, measured corner to corner as the kit does."""
+    return distance(first, second) < units(dims.li_space) - SLACK
 
 
 def _draw_plain(cell, rules, dims):
