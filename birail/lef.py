@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from birail import row
-from birail.layout.draw import Dims
+from birail.layout.draw import CLASSES, SYMMETRY, Dims
 from birail.layout.geometry import UNIT, distance, rect
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,9 +14,6 @@ SITE_LEF = ROOT / "lef" / "birail_site.lef"
 TECH_LEF = Path("platforms") / "sky130hs" / "lef" / "sky130_fd_sc_hs.tlef"      # under $FLOW_HOME
 TIMEOUT = 120
 
-# OpenROAD's names for the LEF classes of each kind of description
-CLASSES = {"precharge": "CORE", "static": "CORE", "tap": "CORE_WELLTAP", "fill": "CORE_SPACER"}
-SYMMETRY = ("X", "Y")
 
 SCRIPT = """\
 read_lef {tech}
@@ -200,11 +197,14 @@ def faults(masters, cells, rules):
         if master is None:
             found.append(f"{cell.name}: no master")
             continue
-        if master.kind != CLASSES[cell.kind]:
-            found.append(f"{cell.name}: class {master.kind}, not {CLASSES[cell.kind]}")
-        if master.symmetry != SYMMETRY:
+        # OpenROAD joins the words of a LEF class with an underscore
+        kind = CLASSES.get(cell.kind, "CORE").replace(" ", "_")
+        symmetry = tuple(SYMMETRY.split())
+        if master.kind != kind:
+            found.append(f"{cell.name}: class {master.kind}, not {kind}")
+        if master.symmetry != symmetry:
             found.append(f"{cell.name}: symmetry {' '.join(master.symmetry) or 'none'}, "
-                         f"not {' '.join(SYMMETRY)}")
+                         f"not {SYMMETRY}")
         if master.site != row.SITE:
             found.append(f"{cell.name}: site {master.site}, not {row.SITE}")
         if abs(master.height - row.HEIGHT) > 1e-9:
