@@ -15,7 +15,7 @@ GRID = 0.01
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 
 TOP_KEYS = {"cell", "short", "kind", "ports", "inputs", "outputs", "function", "legal",
-            "precharge", "sites", "device", "pair", "layout"}
+            "precharge", "sites", "device", "pair", "layout", "bench"}
 DEVICE_KEYS = {"name", "type", "drain", "gate", "source", "seed", "optimised"}
 PAIR_KEYS = {"true", "false"}
 
@@ -63,6 +63,7 @@ class Cell:
     legal: str = ""
     precharge: str = ""
     sites: int = 0
+    bench: dict = field(default_factory=dict)
     widths: dict = field(default_factory=dict)
 
     def device(self, name):
@@ -174,7 +175,7 @@ def parse(data, source="<description>"):
         function=dict(data.get("function", {})), devices=devices,
         pairs=[], layout=dict(data.get("layout", {})), source=Path(source),
         legal=data.get("legal", ""), precharge=data.get("precharge", ""),
-        sites=int(data.get("sites", 0)))
+        sites=int(data.get("sites", 0)), bench=dict(data.get("bench", {})))
 
     for entry in data.get("pair", []):
         if set(entry) != PAIR_KEYS:

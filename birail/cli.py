@@ -1,11 +1,12 @@
 import argparse
+import os
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from birail import cdl, cell as cells, row, rules, verilog
+from birail import bench, cdl, cell as cells, row, rules, spice, vectors, verilog
 from birail.layout import LayoutError, draw, magic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,14 +14,17 @@ BUILD = ROOT / "build"
 CONFIG = ROOT / "signoff" / "birail.toml"
 
 
-def _time(stage, name, start):
+TIMES_HEADER = "stage,item,seconds,peak_mb\n"
+
+
+def _time(stage, name, start, peak_mb=None):
     BUILD.mkdir(exist_ok=True)
     path = BUILD / "times.csv"
-    new = not path.exists()
+    if not path.exists() or not path.read_text().startswith(TIMES_HEADER):
+        path.write_text(TIMES_HEADER)
+    memory = "" if peak_mb is None else f"{peak_mb:.0f}"
     with path.open("a") as log:
-        if new:
-            log.write("stage,item,seconds\n")
-        log.write(f"{stage},{name},{time.monotonic() - start:.2f}\n")
+        log.write(f"{stage},{name},{time.monotonic() - start:.2f},{memory}\n")
 
 
 def views(names):
@@ -53,6 +57,41 @@ def extract(names):
     _time("extract", " ".join(description.short for description in chosen), start)
 
 
+def _extra(text):
+    net, _, value = text.partition("=")
+    if not net or not value:
+        raise argparse.ArgumentTypeError(f"'{text}' is not NET=CAPACITANCE (wf=0.4f)")
+    try:
+        return net, bench.spice_number(value)
+    except bench.BenchError as error:
+        raise argparse.ArgumentTypeError(str(error))
+
+
+def run_bench(args):
+    """The vector bench of one cell, at signoff's corner or at the corners asked."""
+    cell = cells.load(args.cell)
+    options = bench.Options(schematic=args.schematic, diffusion=args.diffusion,
+                            extra=dict(args.extra), late=args.late, nodes=args.nodes,
+                            netlist=args.netlist)
+    under_signoff = bool(os.environ.get("SIGNOFF_DIR"))
+    names = [os.environ.get("SIGNOFF_CORNER", "tt")] if under_signoff else args.corner
+    for name in names:
+        corner = spice.corner_from_environment(name)
+        if under_signoff:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+        else:
+            tag = "_".join([corner.name] + options.label().replace(", ", "_").split())
+            folder = Path(args.folder) if args.folder else BUILD / "bench" / cell.short / tag
+        start = time.monotonic()
+        result = bench.session(cell, corner, folder, options)
+        print(bench.report(result), flush=True)
+        if not (options.schematic or options.netlist or options.extra or options.late):
+            keep = BUILD / "bench" / f"{cell.short}_{corner.name}.json"
+            keep.parent.mkdir(parents=True, exist_ok=True)
+            keep.write_text((folder / "vectors.json").read_text())
+        _time(f"bench-{corner.name}", cell.name, start, result["peak_mb"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="birail")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -60,9 +99,26 @@ def main(argv=None):
                            ("extract", "signoff extract into build/extracted/")):
         sub = commands.add_parser(name, help=helptext)
         sub.add_argument("cells", nargs="*", help="short names (and2); default every cell")
+    sub = commands.add_parser("bench", help="the vector bench of one cell")
+    sub.add_argument("cell", help="short name (and2)")
+    sub.add_argument("--corner", nargs="+", default=["tt", "ss"], choices=sorted(spice.CORNERS))
+    sub.add_argument("--schematic", action="store_true", help="cdl/CELL.cdl in place of the extraction")
+    sub.add_argument("--diffusion", action="store_true", help="junction areas on the schematic")
+    sub.add_argument("--extra", action="append", type=_extra, default=[],
+                     help="NET=CAPACITANCE added to VGND, for the imbalance study")
+    sub.add_argument("--late", help="the late input, in place of the description's")
+    sub.add_argument("--nodes", action="store_true", help="node charges for the energy study")
+    sub.add_argument("--netlist", type=Path, help="another netlist of the cell")
+    sub.add_argument("--folder", help="run folder")
     args = parser.parse_args(argv)
     try:
-        {"views": views, "extract": extract}[args.command](args.cells)
+        if args.command == "bench":
+            run_bench(args)
+        else:
+            {"views": views, "extract": extract}[args.command](args.cells)
+    except (bench.BenchError, spice.SpiceError, vectors.VectorError) as error:
+        print(f"birail: {error}", file=sys.stderr)
+        return 1
     except (cells.CellError, rules.RuleError, LayoutError, magic.MagicError) as error:
         print(f"birail: {error}", file=sys.stderr)
         return 1
