@@ -6,6 +6,8 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from birail import spice, vectors as vectorsets
 from birail.spice import SpiceError
 
@@ -39,7 +41,8 @@ BUDGET_S = 90
 BUDGET_MB = 600
 
 RAILS = (("st", "sf"), ("wt", "wf"), ("Y", "Y_N"))
-SPICE_NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt])?", re.IGNORECASE)
+SPICE_NUMBER = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)"
+                          r"(meg|[afpnumkgt])?[a-z]*$", re.IGNORECASE)
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -56,12 +59,15 @@ class Options:
     late: str | None = None       # overrides the description's late input
     nodes: bool = False           # node charges and voltages for the energy study
     netlist: Path | None = None   # another netlist of the same cell (study candidates)
+    thesis: bool = True           # the thesis sequences; the study runs pairs and setup alone
 
     def label(self):
         parts = ["schematic" if self.schematic else "extracted"]
         if self.diffusion:
             parts.append("diffusion")
         parts += [f"{net}+{value * 1e15:g}fF" for net, value in sorted(self.extra.items())]
+        if not self.thesis:
+            parts.append("no thesis sets")
         return ", ".join(parts)
 
 
@@ -116,9 +122,20 @@ def deviation(energies):
 
 # NETLIST
 
+def joined(text):
+    """The netlist with continuation lines joined to the line they continue."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def subckt(text, name):
-    """Start and end line and ports of a cell's subcircuit."""
-    lines = text.splitlines()
+    """Start and end line and ports of a cell's subcircuit (continuations joined)."""
+    lines = joined(text).splitlines()
     start = end = None
     ports = None
     for number, line in enumerate(lines):
@@ -139,7 +156,7 @@ def devices(text, name):
     """Device lines of a subcircuit: (instance, drain, gate, source, model, width)."""
     start, end, _ = subckt(text, name)
     found = []
-    for line in text.splitlines()[start + 1:end]:
+    for line in joined(text).splitlines()[start + 1:end]:
         fields = line.split()
         if not fields or fields[0][0] not in "XxMm":
             continue
@@ -160,7 +177,7 @@ def rail_capacitance(text, name):
     """Parasitic capacitance on each net, coupling counted as if the far net were grounded."""
     start, end, _ = subckt(text, name)
     totals = {}
-    for line in text.splitlines()[start + 1:end]:
+    for line in joined(text).splitlines()[start + 1:end]:
         fields = line.split()
         if not fields or fields[0][0] not in "Cc":
             continue
@@ -175,7 +192,7 @@ def rail_capacitance(text, name):
 def prepare(text, name, options):
     """The netlist as simulated: junction areas and extra capacitance where asked."""
     start, end, _ = subckt(text, name)
-    lines = text.splitlines()
+    lines = joined(text).splitlines()
     nets = {net for device in devices(text, name) for net in device[1:4]}
 
     if options.diffusion:
@@ -205,7 +222,7 @@ def prepare(text, name, options):
 
 # PLAN
 
-def plan(cell, legal):
+def plan(cell, legal, thesis=True):
     """Every cycle of the session, in order."""
     cycles = []
 
@@ -218,13 +235,16 @@ def plan(cell, legal):
     for vector in walk[1:]:
         add("pairs", "cascade", vector, True, True)
 
-    for clocked in (True, False):
+    for clocked in (True, False) if thesis else ():
         for name, sequence in vectorsets.thesis(cell, legal, THESIS_CYCLES).items():
             section = f"{name}" if clocked else f"{name}_gated"
             add(section, "cascade", sequence[-1], clocked, False)
             for vector in sequence:
                 add(section, "cascade", vector, clocked, True)
 
+    # setup rails rise in the window before their own cycle, so a cascade cycle
+    # that is not measured stands between the last measured window and them
+    add("setup", "cascade", legal[-1], True, False)
     for vector in legal:
         add("setup", "setup", vector, True, True)
     return cycles
@@ -262,6 +282,13 @@ def late_rails(cell, late):
 
 
 # DECK
+
+def probe_node(cell, net):
+    """A cell net as the deck names it: outputs are the deck's own nodes."""
+    if net in cell.outputs:
+        return f"out_{net.lower()}"
+    return f"xdut.{net.lower()}"
+
 
 def probes(cell_devices, nets):
     """Channel-current vectors of every device touching a studied net."""
@@ -329,7 +356,7 @@ def deck(cell, netlist_path, ports, corner, cycles, late_pins, study_nets, cell_
     saved += [f"v(pin_{pin.lower()})" for pin in data + ["CLK"]]
     saved += [f"v(out_{output.lower()})" for output in cell.outputs]
     if study_nets:
-        saved += [f"v(xdut.{net})" for net in study_nets]
+        saved += [f"v({probe_node(cell, net)})" for net in study_nets]
         saved += probes(cell_devices, study_nets)
     lines += ["", "* RUN", ".save " + " ".join(saved),
               f".tran {spice.STEP} {stop * 1e9:.4f}n 0 {spice.STEP}", ".end"]
@@ -400,8 +427,31 @@ def measure(cell, cycles, waves, vdd, late_pins):
     return records, failures
 
 
-def study(cycles, waves, cell_devices, nets, records):
-    """Charge each net draws in each half cycle, and its voltage at the evaluation edge."""
+def channel_flows(cell, waves, cell_devices, vdd):
+    """Channel current of each device from its listed drain to its listed source.
+
+    ngspice gives a MOSFET's [id] in the device's own conducting direction,
+    whichever terminal the netlist calls the drain, so the sign is taken from
+    the two terminal voltages.
+    """
+    fixed = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+
+    def voltage(net):
+        if net in fixed:
+            return np.full_like(waves["time"], fixed[net])
+        return spice.vector(waves, f"v({probe_node(cell, net)})")
+
+    flows = {"time": waves["time"]}
+    for instance, drain, gate, source, model, _ in cell_devices:
+        current = spice.vector(waves, f"i(@m.xdut.{instance.lower()}.m{model}[id])")
+        flows[instance] = np.abs(current) * np.sign(voltage(drain) - voltage(source))
+    return flows
+
+
+def study(cell, cycles, waves, cell_devices, nets, records, vdd):
+    """Charge each net draws through channels in each half cycle, and its voltage
+    at the evaluation edge."""
+    flows = channel_flows(cell, waves, cell_devices, vdd)
     for cycle, record in zip(cycles, records):
         if cycle.timing != "cascade":
             continue
@@ -409,24 +459,23 @@ def study(cycles, waves, cell_devices, nets, records):
         halves = {"evaluation": (cycle.edge, cycle.edge + HALF),
                   "precharge": (cycle.edge + HALF, stop)}
         for net in nets:
-            record[f"v_{net}_at_edge"] = spice.value_at(waves, f"v(xdut.{net})", cycle.edge)
+            record[f"v_{net}_at_edge"] = spice.value_at(waves, f"v({probe_node(cell, net)})",
+                                                        cycle.edge)
             for half, (begin, end) in halves.items():
                 charge = 0.0
                 for instance, drain, gate, source, model, _ in cell_devices:
-                    name = f"i(@m.xdut.{instance.lower()}.m{model}[id])"
                     if drain == net:
-                        charge -= spice.integral(waves, name, begin, end)
+                        charge -= spice.integral(flows, instance, begin, end)
                     if source == net:
-                        charge += spice.integral(waves, name, begin, end)
+                        charge += spice.integral(flows, instance, begin, end)
                 record[f"q_{net}_{half}_fc"] = charge * 1e15
 
         # charge from VPWR through the cross-coupled pfets while the sense amplifier resolves
         crossed = 0.0
         for instance, drain, gate, source, model, _ in cell_devices:
             if "pfet" in model and {drain, source, gate} == {"st", "sf", "VPWR"}:
-                name = f"i(@m.xdut.{instance.lower()}.m{model}[id])"
-                flow = spice.integral(waves, name, *halves["evaluation"])
-                crossed += -flow if source == "VPWR" else flow
+                flow = spice.integral(flows, instance, *halves["evaluation"])
+                crossed += flow if drain == "VPWR" else -flow
         record["q_cross_pfets_evaluation_fc"] = crossed * 1e15
 
 
@@ -446,11 +495,13 @@ def figures(records):
         "ned_pct": ned,
         "nsd_pct": nsd,
         "delay_ps": worst(delays),
-        "delay_setup_ps": worst([r["delay_ps"] for r in records
-                                 if r["timing"] == "setup" and "delay_ps" in r]),
-        "delay_cascade_ps": worst([r["delay_ps"] for r in records
-                                   if r["timing"] == "cascade" and "delay_ps" in r]),
     }
+    for timing in ("setup", "cascade"):
+        found = [record["delay_ps"] for record in records
+                 if record["timing"] == timing and "delay_ps" in record]
+        if not found:
+            raise BenchError(f"no delay was measured in {timing} timing")
+        result[f"delay_{timing}_ps"] = worst(found)
     extremes = sorted(pairs, key=lambda record: record["energy_fj"])
     result["pair_least"] = f"{extremes[0]['previous']}>{extremes[0]['vector']}"
     result["pair_greatest"] = f"{extremes[-1]['previous']}>{extremes[-1]['vector']}"
@@ -506,7 +557,7 @@ def session(cell, corner, folder, options):
         raise BenchError(f"no netlist at {source}{hint}")
     text = source.read_text()
     prepared = prepare(text, cell.name, options)
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = folder / "cell.spice"
     netlist_path.write_text(prepared)
@@ -518,7 +569,7 @@ def session(cell, corner, folder, options):
         raise BenchError(f"{cell.name}: the description names no late input ([bench] late)")
     late_pins = late_rails(cell, late)
     legal = vectorsets.legal(cell)
-    cycles = plan(cell, legal)
+    cycles = plan(cell, legal, options.thesis)
 
     nets = []
     if options.nodes:
@@ -533,7 +584,7 @@ def session(cell, corner, folder, options):
     run = spice.run(text_deck, folder, "vectors", stop=stop)
     records, failures = measure(cell, cycles, run.waves, corner.vdd, late_pins)
     if options.nodes:
-        study(cycles, run.waves, cell_devices, nets, records)
+        study(cell, cycles, run.waves, cell_devices, nets, records, corner.vdd)
     result = {"cell": cell.name, "corner": corner.name, "netlist": str(source),
               "label": options.label(), "late": late, "cycles": len(cycles),
               "seconds": run.seconds, "peak_mb": run.peak_mb, "failures": failures,

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -53,10 +54,13 @@ def corner_from_environment(name):
     """The corner signoff gives in its environment, or one of ours by name."""
     if os.environ.get("SIGNOFF_CORNER"):
         try:
-            return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
-                          float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+            corner = Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
         except (KeyError, ValueError) as error:
             raise SpiceError(f"signoff's corner settings are incomplete or garbled: {error}")
+        if not math.isfinite(corner.vdd) or corner.vdd <= 0 or not math.isfinite(corner.temp):
+            raise SpiceError(f"signoff gives a supply of {corner.vdd} V at {corner.temp} C")
+        return corner
     if name not in CORNERS:
         raise SpiceError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})")
     return CORNERS[name]
@@ -101,10 +105,15 @@ def read_raw(path):
         key = line.split(":", 1)[0].strip().lower()
         if key == "flags" and "complex" in line.lower():
             raise SpiceError(f"{path}: complex data, not a transient")
-        if key == "no. variables":
-            variables = int(line.split(":", 1)[1])
-        elif key == "no. points":
-            points = int(line.split(":", 1)[1])
+        if key in ("no. variables", "no. points"):
+            try:
+                count = int(line.split(":", 1)[1])
+            except ValueError:
+                raise SpiceError(f"{path}: garbled line '{line}'") from None
+            if key == "no. variables":
+                variables = count
+            else:
+                points = count
         elif key == "variables":
             if variables is None:
                 raise SpiceError(f"{path}: variables listed before their count")
@@ -123,6 +132,8 @@ def read_raw(path):
             break
     if body is None or points is None or variables is None or len(names) != variables:
         raise SpiceError(f"{path}: not an ngspice raw file (header incomplete)")
+    if points < 2:
+        raise SpiceError(f"{path}: {points} points; the transient did not run")
 
     if binary:
         expected = points * variables * 8
@@ -195,10 +206,16 @@ def run(deck, folder, name="bench", stop=None):
 
 # WAVEFORM MEASURES
 
+def vector(waves, name):
+    if name not in waves:
+        raise SpiceError(f"the run saved no vector {name}")
+    return waves[name]
+
+
 def integral(waves, name, start, stop):
     """Trapezoidal integral of a vector between two times, on the simulator's own points."""
-    time_axis = waves["time"]
-    values = waves[name]
+    time_axis = vector(waves, "time")
+    values = vector(waves, name)
     if start < time_axis[0] or stop > time_axis[-1] or stop <= start:
         raise SpiceError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
     inside = (time_axis > start) & (time_axis < stop)
@@ -210,8 +227,8 @@ def integral(waves, name, start, stop):
 
 def crossing(waves, name, level, start, stop, rising=True):
     """First time in a window at which a vector crosses a level, or None."""
-    time_axis = waves["time"]
-    values = waves[name]
+    time_axis = vector(waves, "time")
+    values = vector(waves, name)
     inside = np.nonzero((time_axis >= start) & (time_axis <= stop))[0]
     if inside.size < 2:
         return None
@@ -229,12 +246,16 @@ def crossing(waves, name, level, start, stop, rising=True):
 
 
 def peak(waves, name, start, stop):
-    time_axis = waves["time"]
+    time_axis = vector(waves, "time")
+    values = vector(waves, name)
     inside = (time_axis >= start) & (time_axis <= stop)
     if not np.any(inside):
         raise SpiceError(f"no points between {start:.4g} and {stop:.4g} s")
-    return float(np.max(waves[name][inside]))
+    return float(np.max(values[inside]))
 
 
 def value_at(waves, name, moment):
-    return float(np.interp(moment, waves["time"], waves[name]))
+    time_axis = vector(waves, "time")
+    if not time_axis[0] <= moment <= time_axis[-1]:
+        raise SpiceError(f"{moment:.4g} s lies outside the run")
+    return float(np.interp(moment, time_axis, vector(waves, name)))

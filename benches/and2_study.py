@@ -1,0 +1,120 @@
+import argparse
+import concurrent.futures
+import copy
+import csv
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from birail import bench, cdl, cell as cells, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CANDIDATES = ROOT / "benches" / "and2_candidates.toml"
+RUNS = ROOT / "build" / "study" / "and2"
+SENSE = {"MPpre_t", "MPpre_f", "MPx_t", "MPx_f", "MNx_t", "MNx_f", "MNeq_t", "MNeq_f",
+         "MPy", "MPyn", "MNy", "MNyn"}
+IMBALANCE = 0.4e-15
+COLUMNS = ["candidate", "devices", "netlist", "corner", "late", "extra", "status",
+           "energy_fj", "ned_pct", "nsd_pct", "delay_ps", "least", "greatest", "note"]
+
+
+def candidates():
+    return tomllib.loads(CANDIDATES.read_text())["candidate"]
+
+
+def description(entry):
+    """The AND2 description with the candidate's network in place of its own."""
+    data = tomllib.loads((ROOT / "cells" / "and2.toml").read_text())
+    data = copy.deepcopy(data)
+    data.pop("layout", None)
+    data["device"] = [device for device in data["device"] if device["name"] in SENSE]
+    for line in entry["network"]:
+        fields = line.split()
+        kind = fields[5] if len(fields) > 5 else "nfet"
+        data["device"].append({"name": fields[0], "type": kind, "drain": fields[1],
+                               "gate": fields[2], "source": fields[3],
+                               "seed": float(fields[4])})
+    data["function"] = {"Y": data["function"]["Y"], "Y_N": entry["Y_N"]}
+    return cells.parse(data, CANDIDATES)
+
+
+def jobs(entry, corners, drawn):
+    """Every condition of one candidate: clean and with diffusion, each input late,
+    and 0.4 fF on either side of each mirrored pair."""
+    found = []
+    for corner in corners:
+        for late in ("A", "B"):
+            if drawn:
+                found.append((corner, late, "extracted", {}))
+            found.append((corner, late, "schematic", {}))
+            found.append((corner, late, "diffusion", {}))
+            for pair in entry["mirrors"]:
+                for net in pair:
+                    found.append((corner, late, "diffusion", {net: IMBALANCE}))
+    return found
+
+
+def run_one(cell, netlist, entry, corner, late, kind, extra):
+    options = bench.Options(schematic=kind != "extracted", diffusion=kind == "diffusion",
+                            extra=extra, late=late, thesis=False,
+                            netlist=netlist if kind != "extracted" else None)
+    tag = "_".join([entry["name"], corner, late, kind] + [f"{net}" for net in extra])
+    row = {"candidate": entry["name"], "devices": len(cell.devices), "netlist": kind,
+           "corner": corner, "late": late,
+           "extra": " ".join(f"{net}+{value * 1e15:g}fF" for net, value in extra.items())}
+    try:
+        result = bench.session(cell, spice.CORNERS[corner], RUNS / tag, options)
+    except (bench.BenchError, spice.SpiceError) as error:
+        first = str(error).splitlines()
+        row.update(status="fails function" if "lost its function" in first[0] else "error",
+                   note=first[1].strip() if len(first) > 1 else first[0])
+        return row
+    numbers = result["figures"]
+    row.update(status="ok", energy_fj=f"{numbers['energy_fj']:.2f}",
+               ned_pct=f"{numbers['ned_pct']:.2f}", nsd_pct=f"{numbers['nsd_pct']:.2f}",
+               delay_ps=f"{numbers['delay_ps']:.1f}", least=numbers["pair_least"],
+               greatest=numbers["pair_greatest"], note="")
+    return row
+
+
+def main():
+    parser = argparse.ArgumentParser(description="AND2 networks under diffusion, "
+                                     "arrival order and imbalance")
+    parser.add_argument("names", nargs="*", help="candidates; default every one")
+    parser.add_argument("--corner", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--out", default=str(RUNS / "study.csv"))
+    args = parser.parse_args()
+
+    chosen = [entry for entry in candidates() if not args.names or entry["name"] in args.names]
+    drawn = cells.load("and2")
+    work = []
+    for entry in chosen:
+        cell = description(entry)
+        netlist = RUNS / "netlists" / f"{entry['name']}.cdl"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(cdl.text(cell))
+        # the drawn cell is the textbook network until the study settles another
+        is_drawn = {device.name for device in drawn.devices} == {device.name for device in cell.devices}
+        for corner, late, kind, extra in jobs(entry, args.corner, is_drawn):
+            work.append((drawn if kind == "extracted" else cell, netlist, entry, corner, late,
+                         kind, extra))
+
+    rows = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+        for row in pool.map(lambda job: run_one(*job), work):
+            rows.append(row)
+            print(", ".join(f"{key}={row.get(key, '')}" for key in COLUMNS), flush=True)
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
