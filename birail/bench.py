@@ -274,6 +274,11 @@ def pwl(pulses, vdd):
     return " ".join(f"{time * 1e9:.4f}n {level:g}" for time, level in points)
 
 
+def compared_pin(cell):
+    """The data pin whose pin charge is compared with its driver's own supply."""
+    return vectorsets.data_pins(cell)[0]
+
+
 def late_rails(cell, late):
     logic = vectorsets.logic_pins(cell)
     if late not in logic:
@@ -299,10 +304,46 @@ def probes(cell_devices, nets):
     return saved
 
 
+DRIVER_CELL = [
+    ".subckt birail_bench_inv in out vdd vss wn=0.42 wp=0.84",
+    "XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15",
+    "XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15",
+    ".ends",
+]
+
+
+def driver(node, pulses, vdd, strength=1, supply="vdrv", copy=False):
+    """A two-inverter chain from an ideal source to pin_NODE through an ammeter.
+
+    With copy, an unloaded copy of the chain runs from the same source on the
+    supply vcopy_NODE, and the loaded chain gets its own supply vdrv_NODE.
+    """
+    wn, wp = INVERTER
+    lines = [f"Vsrc_{node} src_{node} 0 PWL({pwl(pulses, vdd)})"]
+    if copy:
+        supply = f"vdrv_{node}"
+        lines.append(f"V{supply} {supply} 0 {vdd:g}")
+    lines += [
+        f"Xfirst_{node} src_{node} mid_{node} {supply} 0 birail_bench_inv wn={wn:g} wp={wp:g}",
+        f"Xlast_{node} mid_{node} drv_{node} {supply} 0 birail_bench_inv "
+        f"wn={wn * strength:g} wp={wp * strength:g}",
+        f"Vpin_{node} drv_{node} pin_{node} 0",
+    ]
+    if copy:
+        lines += [
+            f"Vvcopy_{node} vcopy_{node} 0 {vdd:g}",
+            f"Xcopyfirst_{node} src_{node} copymid_{node} vcopy_{node} 0 birail_bench_inv "
+            f"wn={wn:g} wp={wp:g}",
+            f"Xcopylast_{node} copymid_{node} copy_{node} vcopy_{node} 0 birail_bench_inv "
+            f"wn={wn * strength:g} wp={wp * strength:g}",
+        ]
+    return lines
+
+
 def deck(cell, netlist_path, ports, corner, cycles, late_pins, study_nets, cell_devices, title):
     vdd = corner.vdd
-    wn, wp = INVERTER
     data = vectorsets.data_pins(cell)
+    compared = compared_pin(cell)
     stop = cycles[-1].edge + PERIOD
     lines = [
         title,
@@ -313,28 +354,18 @@ def deck(cell, netlist_path, ports, corner, cycles, late_pins, study_nets, cell_
         spice.OPTIONS,
         "",
         "* DRIVERS",
-        ".subckt birail_bench_inv in out vdd vss wn=0.42 wp=0.84",
-        "XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15",
-        "XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15",
-        ".ends",
+        *DRIVER_CELL,
         f"Vdrv vdrv 0 {vdd:g}",
         f"Vvpwr vpwr 0 {vdd:g}",
     ]
     for pin in data + ["CLK"]:
-        node = pin.lower()
         if pin == "CLK":
             pulses = [clock_pulse(cycle) for cycle in cycles]
-            last = f"wn={wn * CLOCK_LAST:g} wp={wp * CLOCK_LAST:g}"
         else:
             pulses = [rail_pulse(cycle, pin, late_pins) for cycle in cycles]
-            last = f"wn={wn:g} wp={wp:g}"
         pulses = [pulse for pulse in pulses if pulse]
-        lines += [
-            f"Vsrc_{node} src_{node} 0 PWL({pwl(pulses, vdd)})",
-            f"Xfirst_{node} src_{node} mid_{node} vdrv 0 birail_bench_inv wn={wn:g} wp={wp:g}",
-            f"Xlast_{node} mid_{node} drv_{node} vdrv 0 birail_bench_inv {last}",
-            f"Vpin_{node} drv_{node} pin_{node} 0",
-        ]
+        lines += driver(pin.lower(), pulses, vdd, CLOCK_LAST if pin == "CLK" else 1,
+                        copy=pin == compared)
 
     connections = []
     for port in ports:
@@ -351,7 +382,7 @@ def deck(cell, netlist_path, ports, corner, cycles, late_pins, study_nets, cell_
     lines += ["", "* CELL AND LOADS", f"Xdut {' '.join(connections)} {cell.name}"]
     lines += [f"Cload_{output.lower()} out_{output.lower()} 0 {LOAD:g}" for output in cell.outputs]
 
-    saved = ["i(vvpwr)"]
+    saved = ["i(vvpwr)", f"i(vvdrv_{compared.lower()})", f"i(vvcopy_{compared.lower()})"]
     saved += [f"i(vpin_{pin.lower()})" for pin in data + ["CLK"]]
     saved += [f"v(pin_{pin.lower()})" for pin in data + ["CLK"]]
     saved += [f"v(out_{output.lower()})" for output in cell.outputs]
@@ -388,6 +419,10 @@ def measure(cell, cycles, waves, vdd, late_pins):
             for pin in data:
                 pulse = rail_pulse(cycle, pin, late_pins)
                 record[f"{pin}_fj"] = pin_energy(waves, pin.lower(), [pulse] if pulse else [], vdd) * 1e15
+            compared = compared_pin(cell).lower()
+            record["compared_supply_fj"] = vdd * 1e15 * (
+                spice.integral(waves, f"i(vvdrv_{compared})", start, stop)
+                - spice.integral(waves, f"i(vvcopy_{compared})", start, stop)) * -1
             record["energy_fj"] = (record["vpwr_fj"] + record["clk_fj"]
                                    + sum(record[f"{pin}_fj"] for pin in data))
 
@@ -515,6 +550,20 @@ def figures(records):
     return result
 
 
+def supply_comparison(records, pin):
+    """Pin charge against the driver supply's own account (loaded chain less its
+    unloaded copy), summed over the ordered pairs, for one pin."""
+    pairs = [record for record in records if record["section"] == "pairs" and record["measured"]]
+    charge = sum(record[f"{pin}_fj"] for record in pairs)
+    supply = sum(record["compared_supply_fj"] for record in pairs)
+    if charge <= 0:
+        raise BenchError(f"pin {pin} took no charge over the ordered pairs")
+    name = pin.lower()
+    return {f"pin_{name}_charge_fj": charge / len(pairs),
+            f"pin_{name}_supply_fj": supply / len(pairs),
+            f"pin_{name}_supply_difference_pct": (supply - charge) / charge * 100}
+
+
 def split(records, pins):
     """Per vector, mean energy of the pairs that end in it, by source."""
     by_vector = {}
@@ -594,6 +643,7 @@ def session(cell, corner, folder, options):
         raise BenchError(f"{cell.name} lost its function at {corner.name} "
                          f"({options.label()}, {late} late):\n  " + "\n  ".join(failures))
     result["figures"] = figures(records)
+    result["figures"].update(supply_comparison(records, compared_pin(cell)))
     result["split"] = split(records, vectorsets.data_pins(cell))
     result["rails"] = rail_deltas(prepared, cell.name)
     (folder / "vectors.json").write_text(json.dumps(result, indent=1))
@@ -609,6 +659,9 @@ def report(result):
     for name in ("energy_fj", "ned_pct", "nsd_pct", "delay_ps", "delay_setup_ps",
                  "delay_cascade_ps"):
         lines.append(f"{name} = {numbers[name]:.4f}")
+    for name, value in numbers.items():
+        if name.startswith("pin_"):
+            lines.append(f"{name} = {value:.4f}")
     for name, value in result["rails"].items():
         lines.append(f"{name} = {value:.4f}")
     for name, value in numbers.items():

@@ -19,7 +19,8 @@ HANG_S = 900
 
 # ngspice exits 0 after aborting a transient, so the log is read as well
 ABORTS = ("timestep too small", "could not find a valid modelname", "singular matrix",
-          "simulation(s) aborted", "no such vector", "doanalyses")
+          "simulation(s) aborted", "no such vector", "doanalyses",
+          "no .measure possible")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror\s*:", re.IGNORECASE)
 
 
@@ -165,8 +166,12 @@ def check_log(text, where):
             raise SpiceError(f"ngspice error: {line.strip()} (see {where})")
 
 
-def run(deck, folder, name="bench", stop=None):
-    """One ngspice session, one thread, in its own folder; fails on any sign of trouble."""
+def run(deck, folder, name="bench", stop=None, raw=True):
+    """One ngspice session, one thread, in its own folder; fails on any sign of trouble.
+
+    Without raw the deck's own .meas lines are the result (ngspice refuses them
+    when it writes a raw file), and the run returns no waveforms.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
@@ -180,7 +185,8 @@ def run(deck, folder, name="bench", stop=None):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "-r", raw_path.name, deck_path.name],
+        command = ["ngspice", "-b"] + (["-r", raw_path.name] if raw else []) + [deck_path.name]
+        result = subprocess.run(command,
                                 cwd=folder, capture_output=True, text=True,
                                 timeout=HANG_S, env=environment)
     except FileNotFoundError:
@@ -195,6 +201,10 @@ def run(deck, folder, name="bench", stop=None):
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode}, see {log_path}")
     check_log(text, log_path)
+    if not raw:
+        if " failed" in text.lower():
+            raise SpiceError(f"a measurement failed, see {log_path}")
+        return Run(folder, text, {}, seconds, peak_mb)
     waves = read_raw(raw_path)
     if "time" not in waves:
         raise SpiceError(f"{raw_path}: no time vector")

@@ -1,0 +1,65 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+# Where the energy of the greatest ordered pair exceeds that of the least, from one
+# node-charge run of the vector bench (python3 -m birail bench and2 --nodes).
+
+
+def pairs(result):
+    found = [record for record in result["records"]
+             if record["section"] == "pairs" and record["measured"]]
+    if not found:
+        raise SystemExit("and2_causes: the run holds no measured pair")
+    if not any(key.startswith("q_") for key in found[0]):
+        raise SystemExit("and2_causes: the run has no node charges; run the bench with --nodes")
+    return found
+
+
+def causes(result, vdd):
+    found = pairs(result)
+    least = min(found, key=lambda record: record["energy_fj"])
+    greatest = max(found, key=lambda record: record["energy_fj"])
+    total = greatest["energy_fj"] - least["energy_fj"]
+    rows = []
+    for key in greatest:
+        if key.endswith("_fj") and key != "energy_fj":
+            difference = greatest[key] - least[key]
+            rows.append((key[:-3], "energy", difference))
+        elif key.startswith("q_") and key.endswith("_fc"):
+            difference = (greatest[key] - least[key]) * vdd
+            rows.append((key[2:-3], "charge x Vdd", difference))
+    return least, greatest, total, rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description="energy of the greatest pair less the least, "
+                                     "by source and by node")
+    parser.add_argument("run", type=Path, help="vectors.json of a --nodes run")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--floor", type=float, default=0.05, help="fJ below which a row is left out")
+    args = parser.parse_args()
+    if not args.run.is_file():
+        raise SystemExit(f"and2_causes: no run at {args.run}")
+    result = json.loads(args.run.read_text())
+    least, greatest, total, rows = causes(result, args.vdd)
+
+    print(f"{result['label']}, {result['late']} late, {result['corner']}")
+    print(f"least {least['previous']} > {least['vector']} {least['energy_fj']:.2f} fJ, "
+          f"greatest {greatest['previous']} > {greatest['vector']} {greatest['energy_fj']:.2f} fJ, "
+          f"difference {total:.3f} fJ")
+    print(f"{'part':34} {'kind':13} {'fJ':>8} {'share':>7}")
+    for name, kind, difference in rows:
+        if abs(difference) >= args.floor:
+            print(f"{name:34} {kind:13} {difference:8.3f} {difference / total * 100:6.0f}%")
+    nets = sorted({key[2:-8] for key in greatest if key.startswith("v_") and key.endswith("_at_edge")})
+    print("voltage at the evaluation edge, least and greatest pair (V)")
+    for net in nets:
+        key = f"v_{net}_at_edge"
+        print(f"  {net:8} {least[key]:6.3f} {greatest[key]:6.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
