@@ -4,7 +4,7 @@ CELLS := and2 tap fill1 fill2 fill4
 INSTALLED := build/.installed
 CI_LIMIT_S := 3600
 
-.PHONY: all install cells views extract test pytest signoff ci-time clean
+.PHONY: all install cells views extract bench study test pytest signoff ci-time clean
 
 all: cells
 
@@ -28,6 +28,12 @@ views: cells
 
 extract: cells
 	$(PYTHON) -m birail extract $(CELLS)
+
+bench: extract
+	$(PYTHON) -m birail bench and2
+
+study: install
+	$(PYTHON) benches/and2_study.py
 
 pytest: install
 	$(PYTHON) -m pytest -q tests

@@ -7,6 +7,9 @@ from pathlib import Path
 # node-charge run of the vector bench (python3 -m birail bench and2 --nodes).
 
 
+MIRRORS = [("st", "sf"), ("wt", "wf"), ("Y", "Y_N"), ("m1", "m2"), ("p1", "p2")]
+
+
 def pairs(result):
     found = [record for record in result["records"]
              if record["section"] == "pairs" and record["measured"]]
@@ -14,22 +17,43 @@ def pairs(result):
         raise SystemExit("and2_causes: the run holds no measured pair")
     if not any(key.startswith("q_") for key in found[0]):
         raise SystemExit("and2_causes: the run has no node charges; run the bench with --nodes")
+    if "vpwr_evaluation_fj" not in found[0]:
+        raise SystemExit("and2_causes: the run does not split VPWR by half cycle; run it again")
     return found
 
 
 def causes(result, vdd):
+    """Rows (part, kind, greatest less least in fJ) for the two extreme pairs."""
     found = pairs(result)
     least = min(found, key=lambda record: record["energy_fj"])
     greatest = max(found, key=lambda record: record["energy_fj"])
     total = greatest["energy_fj"] - least["energy_fj"]
-    rows = []
-    for key in greatest:
-        if key.endswith("_fj") and key != "energy_fj":
-            difference = greatest[key] - least[key]
-            rows.append((key[:-3], "energy", difference))
-        elif key.startswith("q_") and key.endswith("_fc"):
-            difference = (greatest[key] - least[key]) * vdd
-            rows.append((key[2:-3], "charge x Vdd", difference))
+
+    def difference(keys, scale=1.0):
+        return sum(greatest[key] - least[key] for key in keys) * scale
+
+    rows = [("VPWR in evaluation", "energy", difference(["vpwr_evaluation_fj"])),
+            ("VPWR in precharge", "energy", difference(["vpwr_precharge_fj"])),
+            ("CLK pin", "energy", difference(["clk_fj"]))]
+    pins = sorted({key[:-3] for key in greatest if key.endswith("_fj")}
+                  - {"energy", "vpwr", "vpwr_evaluation", "vpwr_precharge", "clk", "compared_supply"})
+    for pin in [pin for pin in pins if not pin.endswith("_N")]:
+        group = [pin] + ([f"{pin}_N"] if f"{pin}_N" in pins else [])
+        rows.append((" and ".join(group) + " pins", "energy", difference([f"{name}_fj" for name in group])))
+    # the two rails of a pair are summed, because the extreme pairs may evaluate
+    # opposite rails and only their sum compares like with like
+    nets = [key[2:-13] for key in greatest if key.startswith("q_") and key.endswith("_precharge_fc")]
+    done = set()
+    for net in nets:
+        if net in done:
+            continue
+        group = next((pair for pair in MIRRORS if net in pair and all(n in nets for n in pair)), (net,))
+        done.update(group)
+        rows.append((" and ".join(group) + " in precharge", "charge x Vdd",
+                     difference([f"q_{name}_precharge_fc" for name in group], vdd)))
+    if "q_cross_pfets_evaluation_fc" in greatest:
+        rows.append(("cross pfets in evaluation", "charge x Vdd",
+                     difference(["q_cross_pfets_evaluation_fc"], vdd)))
     return least, greatest, total, rows
 
 

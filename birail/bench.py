@@ -414,6 +414,9 @@ def measure(cell, cycles, waves, vdd, late_pins):
 
         if cycle.timing == "cascade":
             record["vpwr_fj"] = vdd * spice.integral(waves, "i(vvpwr)", start, stop) * -1e15
+            record["vpwr_evaluation_fj"] = vdd * spice.integral(
+                waves, "i(vvpwr)", start, cycle.edge + HALF) * -1e15
+            record["vpwr_precharge_fj"] = record["vpwr_fj"] - record["vpwr_evaluation_fj"]
             pulse = clock_pulse(cycle)
             record["clk_fj"] = pin_energy(waves, "clk", [pulse] if pulse else [], vdd) * 1e15
             for pin in data:

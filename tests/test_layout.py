@@ -7,10 +7,12 @@ from birail.layout.geometry import UNIT
 from conftest import ROOT, rules_with
 
 INVERTER = ROOT / "tests" / "cases" / "layout_inverter.toml"
+TEXTBOOK = ROOT / "tests" / "cases" / "layout_and2_textbook.toml"
 
 
 def and2(**layout):
-    description = cell.load("and2")
+    """The first AND2 drawing (textbook network), kept as a known stick order."""
+    description = cell.read(TEXTBOOK)
     description.layout = {**description.layout, **layout}
     return description
 
@@ -294,3 +296,28 @@ def test_tap_width():
     description.sites = 1
     with pytest.raises(LayoutError, match="too narrow"):
         draw(description, rules.table())
+
+
+# JUMPERS
+# In the textbook drawing lanes 6 and 7 are empty in both strips and lane 5
+# holds st in the p strip.
+
+def test_jumper_on_an_empty_lane():
+    routes = dict(and2().layout["route"])
+    routes["wt"] = [{"track": 2, "lanes": [6, 11, 29]}, {"track": 6, "lanes": [6, 6]}]
+    layout = draw(and2(route=routes, jumpers={"wt": [6]}), rules.table())
+    x = row.lane_x(6)
+    bars = [shape.um() for shape in layout.shapes if shape.layer == "locali" and shape.net == "wt"
+            and shape.um()[0] < x < shape.um()[2]]
+    assert min(bar[1] for bar in bars) < row.track_y(2) < row.track_y(6) < max(bar[3] for bar in bars)
+
+
+def test_jumper_off_an_empty_lane():
+    routes = dict(and2().layout["route"])
+    routes["wt"] = [{"track": 2, "lanes": [5, 11, 29]}]
+    with pytest.raises(LayoutError, match="jumper of wt at lane 5 is not on an empty lane"):
+        draw(and2(route=routes, jumpers={"wt": [5]}), rules.table())
+    routes["wt"] = [{"track": 2, "lanes": [7, 11, 29]}]
+    with pytest.raises(LayoutError, match="wt has nothing at lane 7"):
+        draw(and2(route=routes), rules.table())
+    draw(and2(route=routes, jumpers={"wt": [7]}), rules.table())

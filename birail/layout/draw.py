@@ -68,7 +68,7 @@ class Terminal:
     lane: int
     low: float
     high: float
-    kind: str            # "contact", "pad"
+    kind: str            # "contact", "pad", "jumper"
 
     def cover(self, low, high):
         self.low = min(self.low, low)
@@ -304,6 +304,18 @@ def draw(cell, rules, widths=None):
             layout.add("locali", row.lane_x(first.lane) - dims.bar, y - dims.bar,
                        row.lane_x(second.lane) + dims.bar, y + dims.bar, first_gate.net)
 
+    # JUMPERS
+    # A jumper is an li1 bar of one net on a lane that is empty in both strips,
+    # so that a route can change tracks across the gap without a contact.
+    jumpers = {}
+    for net, lanes in spec.get("jumpers", {}).items():
+        for lane in lanes:
+            index = mapping.get(lane, -1)
+            if index < 0 or any(strips[key][index].kind != "empty" for key in ("n", "p")):
+                raise LayoutError(f"{cell.source}: jumper of {net} at lane {lane} is not on an "
+                                  f"empty lane")
+            jumpers[(net, index)] = True
+
     # MET1 ROUTES
     for net, segments in spec.get("route", {}).items():
         for segment in segments:
@@ -316,6 +328,9 @@ def draw(cell, rules, widths=None):
                 raise LayoutError(f"{cell.source}: route of {net} needs two lanes of the stick")
             for index in lanes:
                 terminal = _terminal(terminals, net, index, y)
+                if terminal is None and (net, index) in jumpers:
+                    terminal = Terminal(net, index, y - dims.mcon, y + dims.mcon, "jumper")
+                    terminals.append(terminal)
                 if terminal is None:
                     raise LayoutError(f"{cell.source}: {net} has nothing at lane {index} to reach track {track}")
                 terminal.cover(y - dims.mcon, y + dims.mcon)

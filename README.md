@@ -33,20 +33,34 @@ that list.
 | `make install` | the package and the Python packages it imports, again after a change to `pyproject.toml` |
 | `make views` | copies the views just built over the committed `cdl/`, `lef/` and `verilog/` |
 | `make extract` | `signoff extract` of every cell into `build/extracted/` |
+| `make bench` | the vector bench of AND2 at tt and ss on its extraction, figures printed and kept in `build/bench/` |
+| `make study` | the AND2 network study (`benches/and2_study.py`), every candidate under every condition, into `build/study/and2/` |
 | `make ci-time` | the whole CI under `taskset -c 0,1`, with its wall time in `build/times.csv`; fails past 60 minutes |
 
 After a change to a description, run `make views` and commit the views with it, because
 signoff compares the committed views with fresh ones.
 
+## Vector bench
+
+`python3 -m birail bench and2` runs one ngspice session per corner on the netlist that
+`signoff extract` wrote and prints its figures as `name = number`: `energy_fj`, `ned_pct`,
+`nsd_pct`, `delay_ps`, `rail_delta_*_ff`, the thesis sequences and, per vector, the energy
+from VPWR, the CLK pin and each data pin. signoff runs the same command as the bench `and2`
+and judges `ned_and2` at tt and ss. `--schematic` runs `cdl/` instead (the study's clean
+case), `--diffusion` adds junction areas to it, `--extra NET=0.4f` adds capacitance to a
+net, `--late A` overrides the late input and `--nodes` adds the charge of every node; none
+of these runs is signoff's. Wall time and peak memory of each session go to
+`build/times.csv`.
+
 ## Layout
 
 | path | holds |
 |---|---|
-| `birail/` | the package: row, rule table reader, descriptions, CDL, layout generator, Verilog, LEF reader |
+| `birail/` | the package: row, rule table reader, descriptions, CDL, layout generator, Verilog, LEF reader, vectors, ngspice runner, vector bench |
 | `cells/` | descriptions |
 | `rules/sky130.toml` | the kit's rules that the generator uses, by the kit's rule names |
 | `cdl/`, `lef/`, `verilog/` | generated views, each naming its generator in its first line |
 | `signoff/` | the locked specification, the library's configuration and the pending list |
-| `benches/` | simulation decks |
+| `benches/` | the AND2 network study and its candidates |
 | `doc/` | row note, design review table, cell notes |
 | `tests/` | pytest; `tests/cases/` holds inputs written here |
