@@ -63,6 +63,7 @@ def main():
     parser.add_argument("run", type=Path, help="vectors.json of a --nodes run")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--floor", type=float, default=0.05, help="fJ below which a row is left out")
+    parser.add_argument("--per-vector", action="store_true", help="also every part per vector")
     args = parser.parse_args()
     if not args.run.is_file():
         raise SystemExit(f"and2_causes: no run at {args.run}")
@@ -77,6 +78,18 @@ def main():
     for name, kind, difference in rows:
         if abs(difference) >= args.floor:
             print(f"{name:34} {kind:13} {difference:8.3f} {difference / total * 100:6.0f}%")
+    if args.per_vector:
+        print("per vector, mean over the ordered pairs that end in it")
+        found = pairs(result)
+        keys = [key for key in found[0] if key.endswith("_fj") and key != "compared_supply_fj"
+                or key.startswith("q_") and (key.endswith("_precharge_fc")
+                                             or key == "q_cross_pfets_evaluation_fc")]
+        vectors = sorted({record["vector"] for record in found})
+        print(f"{'':34}" + "".join(f"{vector:>9}" for vector in vectors))
+        for key in keys:
+            means = [sum(r[key] for r in found if r["vector"] == vector)
+                     / sum(1 for r in found if r["vector"] == vector) for vector in vectors]
+            print(f"{key:34}" + "".join(f"{value:9.3f}" for value in means))
     nets = sorted({key[2:-8] for key in greatest if key.startswith("v_") and key.endswith("_at_edge")})
     print("voltage at the evaluation edge, least and greatest pair (V)")
     for net in nets:

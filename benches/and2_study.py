@@ -35,6 +35,8 @@ def description(entry):
         data["device"].append({"name": fields[0], "type": kind, "drain": fields[1],
                                "gate": fields[2], "source": fields[3],
                                "seed": float(fields[4])})
+    names = {device["name"] for device in data["device"]}
+    data["pair"] = [pair for pair in data.get("pair", []) if {pair["true"], pair["false"]} <= names]
     data["function"] = {"Y": data["function"]["Y"], "Y_N": entry["Y_N"]}
     return cells.parse(data, CANDIDATES)
 
@@ -129,6 +131,7 @@ def main():
     parser.add_argument("--corner", nargs="+", default=["tt", "ss"])
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--out", default=str(RUNS / "study.csv"))
+    parser.add_argument("--drawn", help="the candidate whose extraction is in build/extracted/")
     parser.add_argument("--table", nargs="+", metavar="CSV",
                         help="write the summary table of earlier runs to --rst and stop")
     parser.add_argument("--rst", default=str(ROOT / "doc" / "cells" / "and2_study_table.rst"))
@@ -144,15 +147,15 @@ def main():
 
     chosen = [entry for entry in candidates() if not args.names or entry["name"] in args.names]
     drawn = cells.load("and2")
+    if args.drawn and args.drawn not in {entry["name"] for entry in chosen}:
+        raise SystemExit(f"and2_study: --drawn {args.drawn} is not among the candidates run")
     work = []
     for entry in chosen:
         cell = description(entry)
         netlist = RUNS / "netlists" / f"{entry['name']}.cdl"
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(cdl.text(cell))
-        # the drawn cell is the textbook network until the study settles another
-        is_drawn = {device.name for device in drawn.devices} == {device.name for device in cell.devices}
-        for corner, late, kind, extra in jobs(entry, args.corner, is_drawn):
+        for corner, late, kind, extra in jobs(entry, args.corner, entry["name"] == args.drawn):
             work.append((drawn if kind == "extracted" else cell, netlist, entry, corner, late,
                          kind, extra))
 

@@ -27,7 +27,10 @@ Review of the plan
      - A return-to-zero pin gives back over a period what it took, so the
        pin energy is the supply voltage times the charge into the pin while
        its driver holds it high (fault 13 replaced the driver-copy method).
-     - Pending ``review:1`` until the vector bench step.
+     - ``tests/test_bench_sim.py::test_capacitor_reads_c_vdd_squared``
+       (ten switchings of 10 fF read N C Vdd squared within 2%, and the net
+       charge over whole periods stays under 5% of it), and the bench's own
+       pin energy, ``birail.bench.pin_energy``.
    * - 2
      - Vdd squared on nodes charged through an nfet
      - Nodes that charge through an nfet carry C times Vswing over Vdd in
@@ -61,8 +64,9 @@ Review of the plan
      - One bench session per cell and corner, one spec row per cell and
        figure, a 5 x 5 characterisation grid, and a CI budget on 2 cores.
      - ``make ci-time`` runs CI under ``taskset -c 0,1``, records the time in
-       ``build/times.csv`` and fails past 60 minutes. The bench and
-       characterisation budgets are pending ``review:6``.
+       ``build/times.csv`` and fails past 60 minutes. Each bench session
+       writes its wall time and peak memory there too. The characterisation
+       budget is pending ``review:6``.
    * - 7
      - Seed comparison misses at ss by construction
      - The loop holds the worst delay at tt and ss 1% under the seed's, and
@@ -76,7 +80,10 @@ Review of the plan
      - Clock-gated sets taken as leakage only
      - The estimate error is also reported on the clock-gated sets, as a
        stretch row.
-     - Pending ``review:9`` until the vector bench and estimate steps.
+     - The bench runs the thesis sequences with the clock held in
+       precharge and prints their energy (``thesis_*_gated_fj``). The
+       estimate's gated error is pending ``review:9`` until the estimate
+       step.
 
 Review at the first landing
 ---------------------------
@@ -108,13 +115,15 @@ Review at the first landing
    * - 13
      - The driver-copy pin energy reads high on a capacitor
      - Pin energy is the pin charge while the driver holds the pin high.
-     - Pending ``review:13`` until the vector bench step.
+     - ``tests/test_bench_sim.py::test_capacitor_reads_c_vdd_squared``.
    * - 14
      - AND2 deviates by more than the bound before layout
      - The bench splits the energy per vector by supply and pin, and AND2's
        circuit is settled on the schematic before the dense redraw.
-     - Pending ``review:14`` and ``birail:spec:ned_and2`` until the vector
-       bench step.
+     - ``doc/cells/and2_energy.rst``: the split per vector and per node,
+       the networks tried, and the settled network. The NED row is judged by
+       signoff's ``and2`` bench and stays pending (``birail:spec:ned_and2``)
+       until the settled network is drawn.
    * - 15
      - AND2 uses half the density it could, with unequal rails and one
        access point a pin
@@ -122,18 +131,22 @@ Review at the first landing
        generator and the mirrored redraw come later.
      - Pins: ``tests/test_lef.py::test_one_access_point_is_refused`` and the
        access point tests beside it, ``tests/test_layout.py``
-       (``test_and2_size_and_pins``). Density and mirroring are pending
-       ``review:15`` and ``plan:dense_generator``.
+       (``test_and2_size_and_pins``). li1 jumpers on empty lanes exist
+       (``test_jumper_on_an_empty_lane``, ``test_jumper_off_an_empty_lane``).
+       Density and mirroring are pending ``review:15`` and
+       ``plan:dense_generator``.
    * - 16
      - Own checks that cannot fail, and own re-judging of signoff's checks
      - The generator's spacing, notch and short pass and the committed-CDL
        test are removed. Every branch of the stick parser, the folding, the
        pad placement, the row check, the rule reader and the bench scripts
-       has a case just past its limit, and the late-B bench fails unless
-       Y_N waits for B.
+       has a case just past its limit. The bench scripts of that landing
+       have since been replaced by the vector bench, whose measures have
+       their own cases.
      - ``tests/test_stick.py``, ``tests/test_row.py``,
-       ``tests/test_rules.py``, ``tests/test_layout.py`` and
-       ``tests/test_benches.py``.
+       ``tests/test_rules.py``, ``tests/test_layout.py``,
+       ``tests/test_bench_units.py``, ``tests/test_spice.py`` and
+       ``tests/test_vectors.py``.
    * - 17
      - Cascade timing breaks the sampling cells
      - The flip-flop and converter benches hold their data valid before the
@@ -142,7 +155,11 @@ Review at the first landing
    * - 18
      - Two full timings break the session budget
      - Pair sequences in cascade timing, setup timing for delay alone.
-     - Pending ``review:18`` until the vector bench step.
+     - ``birail.bench.plan``: the ordered pairs and the thesis sequences in
+       cascade timing, the single vectors in setup timing
+       (``tests/test_bench_units.py``, the plan tests). One session per
+       corner took 46 to 51 s and at most 63 MB under signoff on the first
+       AND2 (``build/times.csv`` of the run at commit 1061c18).
    * - 19
      - Shared lanes cannot hold every width the loop may choose
      - A shared lane has its own finger maximum of 0.70 um.
@@ -150,18 +167,24 @@ Review at the first landing
    * - 20
      - Pin charge and the driver's supply disagree on a Miller pin
      - The bench compares the two at one point and states the difference.
-     - Pending ``review:20`` until the vector bench step.
+     - Every bench run prints ``pin_a_charge_fj``, ``pin_a_supply_fj`` and
+       their difference for pin A, driven from its own supply beside an
+       unloaded copy of its chain. ``tests/test_bench_sim.py``
+       asserts the difference stays within 20% and prints it.
    * - 21
      - A 1% schematic target for AND2 has no known circuit
      - No schematic target beyond the specification's bound, every attempt
        kept with its figures, each input late in turn.
-     - Pending ``review:21`` until the vector bench step.
+     - ``doc/cells/and2_energy.rst`` keeps every network tried with each
+       input late in turn.
    * - 22
      - The flattest clean schematics fail once diffusion and imbalance are
        added
      - A circuit is chosen with diffusion areas, both arrival orders and
        0.4 fF on either side of each pair, and must keep its function.
-     - Pending ``review:22`` until the vector bench step.
+     - ``doc/cells/and2_energy.rst``: every network under junction areas
+       and 0.4 fF on each side of each pair, at tt and ss; the settled
+       network kept its function in every case.
 
 Cases from the second review
 ----------------------------
@@ -180,9 +203,13 @@ A second reading of the plan raised three more cases.
      - NED measured with inputs that arrive 1.0 ns into precharge hides the
        energy of ``z`` and ``n1``, which recharge only in a short overlap when
        the inputs come from precharge gates on the same clock.
-     - Not simulated. It needs the vector bench with every ordered vector
-       pair.
-     - Open, pending ``case:1`` until the vector bench step.
+     - Held. In cascade timing on the extracted first AND2 at tt with B
+       late, ``z`` drew 2.45 to 2.86 fC and ``n1`` 0.93 to 1.67 fC in
+       precharge depending on the vector, and the pairs spread by 4.82%
+       (``python3 -m birail bench and2 --corner tt --late B --nodes`` at
+       commit 1061c18).
+     - Covered: the registered bench runs every ordered pair in cascade
+       timing.
    * - 2
      - Flip-flop hold taken with D_N rising as D falls is too short, because
        D falling alone leaves no path from ``wt`` or ``wf`` to ``z``.
@@ -195,7 +222,8 @@ A second reading of the plan raised three more cases.
        circuit can, and Liberty has no B to Y_N arc.
      - Held. On the extracted AND2 with (A,B) = 01, Y_N rose 159.4 and
        156.8 ps after B at tt when B came 300 and 800 ps after A_N, and
-       250.6 and 239.5 ps after B at ss, so Y_N waits for B. Run:
+       250.6 and 239.5 ps after B at ss, so Y_N waits for B. Run (a script
+       since retired into the vector bench):
        ``python3 benches/and2_late_b.py tt`` and ``ss`` after
        ``python3 -m birail views and2`` and
        ``signoff extract signoff/birail.toml birail__and2_1``, at commit

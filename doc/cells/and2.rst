@@ -113,24 +113,11 @@ The cell is 11.04 x 3.33 um, which is 23 sites of the row.
 Delay and energy at the seed widths
 -----------------------------------
 
-We simulated the extracted netlist with the kit's combined models at tt and
-ss. The bench follows the thesis conditions (A Low-Power 32 bit Datapath
-Design, Section 2.1) except that the clock and every input are ideal sources:
-
-- the cell has a VPWR supply of its own, with VPB tied to VPWR and VNB to
-  VGND
-- 4 fF on Y and on Y_N
-- CLK with a 5 ns period, 50% duty and 60 ps edges
-- rail inputs with 60 ps edges that return to zero 0.3 ns after the
-  precharge edge and take the next vector 1.0 ns after it
-- one settling cycle with (A,B) = 11, then 00, 01, 10 and 11 twice
-- gear integration, reltol 1e-4 and a largest step of 5 ps
-
-Delay runs from CLK at 50% to the rising output at 50%. The energy of a cycle
-is the integral of the VPWR supply's power over one period, which starts
-0.65 ns after a precharge edge so that every input is at zero at both ends.
-It is averaged over the two cycles of each vector, and the table gives the
-mean over the four vectors and its range.
+signoff's ``and2`` bench (``python3 -m birail bench and2``) runs the
+extracted netlist once per corner: every ordered pair of vectors in cascade
+timing with B late, the thesis sequences, and each vector in setup timing
+for delay, with driver chains on every pin and 4 fF on each output. Energy
+per cycle includes the CLK and data pins.
 
 .. list-table::
    :header-rows: 1
@@ -139,42 +126,27 @@ mean over the four vectors and its range.
    * - Figure
      - tt, 1.8 V, 25 C
      - ss, 1.6 V, 100 C
-   * - worst CLK-to-output delay (ps)
-     - 161.0 (01)
-     - 250.0 (01)
-   * - least CLK-to-output delay (ps)
-     - 129.7 (10)
-     - 196.0 (10)
-   * - energy per cycle from VPWR, mean (fJ)
-     - 68.62
-     - 55.14
-   * - energy per cycle from VPWR, least to greatest vector (fJ)
-     - 67.33 (11) to 69.81 (00)
-     - 54.16 (11) to 56.21 (00)
+   * - ``energy_fj``, mean over the ordered pairs
+     - 97.25
+     - 75.21
+   * - ``ned_pct``
+     - 4.82
+     - 5.86
+   * - ``nsd_pct``
+     - 1.70
+     - 2.11
+   * - ``delay_ps``, worst in both timings
+     - 164.1
+     - 259.7
+   * - energy from VPWR per vector, 00 / 01 / 10 / 11
+     - 65.1 / 63.9 / 67.1 / 63.0
+     - 50.9 / 49.8 / 53.0 / 49.0
+   * - CLK pin per cycle
+     - 21.2
+     - 16.3
 
-These figures were made by ``python3 benches/and2_sizing.py tt`` and
-``python3 benches/and2_sizing.py ss`` after ``python3 -m birail views and2``
-and ``signoff extract signoff/birail.toml birail__and2_1``, at commit 5e6dbc6
-(the drawing with two access points on every pin). The same benches at commit
-95bb27d, before the pins were stretched, gave the same delays and at most
-0.01 fJ more energy in this table.
-
-The slow vectors are 01 and 11, whose rising rail discharges through two
-series devices (MNan and MNb, or MNa and MNb). Vectors 00 and 10 discharge
-``wf`` through MNbn alone. Y and Y_N rose in the cycles of their vectors only,
-and the idle output stayed within 10 mV of ground.
-
-The vectors with B = 0 draw more than those with B = 1. The range is 3.6% of
-the greatest vector at both corners, more than the 2.0% NED bound. That row is
-judged on the energy with the pins included and over every ordered vector
-pair, so this range does not decide it.
-
-What the figures leave out
---------------------------
-
-- Pin energy of the inputs and the clock. The sources here are ideal, so the
-  charge that the pins take is not counted. The vector bench step
-  measures it as the charge into each pin while its driver holds it high.
-- The NED over all ordered vector pairs, which also comes with that bench.
-- Input slew from real drivers. The delays are taken from an ideal 60 ps
-  clock ramp.
+The figures are from the signoff run at commit 19a677f with the bench
+registered as in 1061c18. NED is above the specification's 2.0%. Where it
+comes from, and the network that removes it, are in
+``doc/cells/and2_energy.rst``. The cell keeps this network until the dense
+generator can draw the settled one within the tap pitch.

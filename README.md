@@ -62,5 +62,5 @@ of these runs is signoff's. Wall time and peak memory of each session go to
 | `cdl/`, `lef/`, `verilog/` | generated views, each naming its generator in its first line |
 | `signoff/` | the locked specification, the library's configuration and the pending list |
 | `benches/` | the AND2 network study and its candidates |
-| `doc/` | row note, design review table, cell notes |
+| `doc/` | row note, bench note, design review table, cell notes and the AND2 energy study |
 | `tests/` | pytest; `tests/cases/` holds inputs written here |
