@@ -94,7 +94,7 @@ Checks of the bench
   at 20%.
 
 These figures are from ``python3 -m pytest -s tests/test_bench_sim.py`` and
-signoff's run at commit 19a677f. The pure measures (vectors, raw files,
+signoff's run at commit 2d5056a. The pure measures (vectors, raw files,
 logs, netlist reading, picks of the worst and least) have their cases in
 ``tests/test_vectors.py``, ``tests/test_spice.py`` and
 ``tests/test_bench_units.py``.
@@ -102,6 +102,6 @@ logs, netlist reading, picks of the worst and least) have their cases in
 Budget
 ------
 
-A session on AND2 took 46 s at tt and 51 s at ss under signoff with other
-runs beside it, and 32 to 34 s alone, at 63 to 77 MB, against 90 s and
-600 MB.
+A session on AND2 took 28 s at tt and 27 s at ss in ``signoff run`` at
+commit 2d5056a (the two corners side by side), and 32 to 34 s alone at
+commit 8d1fdb6, at 63 to 77 MB, against 90 s and 600 MB.

@@ -145,8 +145,7 @@ per cycle includes the CLK and data pins.
      - 21.2
      - 16.3
 
-The figures are from the signoff run at commit 19a677f with the bench
-registered as in 1061c18. NED is above the specification's 2.0%. Where it
+The figures are from ``signoff run signoff/birail.toml`` at commit 2d5056a. NED is above the specification's 2.0%. Where it
 comes from, and the network that removes it, are in
 ``doc/cells/and2_energy.rst``. The cell keeps this network until the dense
 generator can draw the settled one within the tap pitch.

@@ -257,7 +257,8 @@ Figures of the drawn AND2
 -------------------------
 
 The registered bench on the extraction of the textbook AND2 (signoff's run
-of ``python3 -m birail bench and2``, B late, at commit 1061c18):
+of ``python3 -m birail bench and2``, B late, in ``signoff run
+signoff/birail.toml`` at commit 2d5056a):
 
 .. list-table::
    :header-rows: 1
