@@ -123,7 +123,9 @@ Review at the first landing
      - ``doc/cells/and2_energy.rst``: the split per vector and per node,
        the networks tried, and the settled network. The NED row is judged by
        signoff's ``and2`` bench and stays pending (``birail:spec:ned_and2``)
-       until the settled network is drawn.
+       until the settled network is drawn. The drawing, the refusal of a
+       non-positive rail budget and the loop's NED constraint are pending
+       ``review:14``.
    * - 15
      - AND2 uses half the density it could, with unequal rails and one
        access point a pin
