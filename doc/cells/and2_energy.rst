@@ -243,7 +243,41 @@ track, and our drawing of the network took 81 lanes. That drawing is kept in
 it passed signoff's lvs, lef and abutment checks and its own drc, but
 signoff's drc of the fillers, which places them beside it between taps,
 found diffusion more than 15 um from a tap (LU.2, LU.3), and the block's
-taps are 14 um apart. A search of stick orders for the 29-device mirror_eq
+taps are 14 um apart. On its own extraction that drawing holds the bound:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - figure
+     - tt, B late
+     - ss, B late
+     - tt, A late
+     - ss, A late
+   * - ``ned_pct``
+     - 1.15
+     - 0.95
+     - 1.72
+     - 1.49
+   * - ``energy_fj``
+     - 172.7
+     - 132.6
+     - 173.0
+     - 134.6
+   * - ``delay_ps``
+     - 324
+     - 538
+     - 316
+     - 533
+
+Its wiring costs much of the schematic's flatness and 75% more energy than
+the schematic with junction areas, and ``wf`` carries 0.82 fF more than
+``wt`` (``st``/``sf`` -0.017 fF, ``Y``/``Y_N`` -0.070 fF). On this drawing A
+late is the worse order. These figures come from the same commands as the
+registered bench (``python3 -m birail bench and2 --corner tt ss --late B``
+and ``--late A``) after ``python3 -m birail views and2`` and ``signoff
+extract`` in a clone at commit badc96f with that file as
+``cells/and2.toml``. A search of stick orders for the 29-device mirror_eq
 network, with at most three spacers beside a gate, found no order that fits
 seven tracks up to 120 lanes, and no routed drawing with longer spacers,
 which it did not rule out. The search reproduced the textbook drawing under
