@@ -3,9 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-# Where the energy of the greatest ordered pair exceeds that of the least, from one
-# node-charge run of the vector bench (python3 -m birail bench and2 --nodes).
-
+from birail import spice
 
 MIRRORS = [("st", "sf"), ("wt", "wf"), ("Y", "Y_N"), ("m1", "m2"), ("p1", "p2")]
 
@@ -61,14 +59,15 @@ def main():
     parser = argparse.ArgumentParser(description="energy of the greatest pair less the least, "
                                      "by source and by node")
     parser.add_argument("run", type=Path, help="vectors.json of a --nodes run")
-    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--vdd", type=float, help="supply; default the run's corner")
     parser.add_argument("--floor", type=float, default=0.05, help="fJ below which a row is left out")
     parser.add_argument("--per-vector", action="store_true", help="also every part per vector")
     args = parser.parse_args()
     if not args.run.is_file():
         raise SystemExit(f"and2_causes: no run at {args.run}")
     result = json.loads(args.run.read_text())
-    least, greatest, total, rows = causes(result, args.vdd)
+    vdd = args.vdd or spice.CORNERS[result["corner"]].vdd
+    least, greatest, total, rows = causes(result, vdd)
 
     print(f"{result['label']}, {result['late']} late, {result['corner']}")
     print(f"least {least['previous']} > {least['vector']} {least['energy_fj']:.2f} fJ, "
@@ -77,7 +76,8 @@ def main():
     print(f"{'part':34} {'kind':13} {'fJ':>8} {'share':>7}")
     for name, kind, difference in rows:
         if abs(difference) >= args.floor:
-            print(f"{name:34} {kind:13} {difference:8.3f} {difference / total * 100:6.0f}%")
+            share = f"{difference / total * 100:6.0f}%" if abs(total) >= 0.01 else "      -"
+            print(f"{name:34} {kind:13} {difference:8.3f} {share}")
     if args.per_vector:
         print("per vector, mean over the ordered pairs that end in it")
         found = pairs(result)

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 from birail import spice, vectors as vectorsets
-from birail.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
