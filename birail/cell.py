@@ -81,24 +81,27 @@ class Cell:
             found.update((device.drain, device.gate, device.source, device.bulk))
         return found
 
-    def placements(self, device):
-        strip = "p" if device.type == "pfet" else "n"
-        tokens = self.layout.get(strip, "").split()
-        return max(1, tokens.count(device.name))
+    def fold(self, device):
+        # the layout package reads descriptions, so it is imported here
+        from birail.layout import stick
+        try:
+            return stick.fold(self, device)
+        except stick.StickError as error:
+            raise CellError(f"{self.source}: {error}") from None
 
     def fingers(self, device):
-        return fingers(self.width(device), self.placements(device))
+        return fingers(self.width(device), *self.fold(device))
 
 
-def fingers(width, placements=1):
+def fingers(width, placements=1, even=False, maximum=row.FINGER_MAX):
     """Finger widths of a device placed `placements` times in its strip.
 
-    The count is ceil(W / finger maximum), raised by one where it would be
-    even and the fingers stay at or above the floor, because a placement
-    with an odd count keeps its drain and source on the sides drawn.
+    The count at each placement is the least one of the placement's parity
+    whose fingers fit the maximum: odd between its drain and source, even
+    between two contacts of one net.
     """
-    per = math.ceil(round(width / (placements * row.FINGER_MAX), 9))
-    if per % 2 == 0 and width / (placements * (per + 1)) >= row.FINGER_MIN - 1e-9:
+    per = math.ceil(round(width / (placements * maximum), 9))
+    if per % 2 != (0 if even else 1):
         per += 1
     count = per * placements
     steps = round(width / 0.005)
@@ -225,11 +228,13 @@ def finger_faults(cell):
     """Fingers under the model floor, at the cell's current widths."""
     faults = []
     for device in cell.devices:
-        for width in cell.fingers(device):
-            if width < row.FINGER_MIN - 1e-9:
-                faults.append(f"device {device.name}: finger of {width} um under the "
-                              f"{row.FINGER_MIN} um model floor")
-                break
+        placements, even, _ = cell.fold(device)
+        found = cell.fingers(device)
+        if min(found) < row.FINGER_MIN - 1e-9:
+            sides = "one net" if even else "its drain and source"
+            faults.append(f"device {device.name}: {cell.width(device)} um in {len(found)} fingers "
+                          f"at {placements} placement(s) between {sides} gives fingers of "
+                          f"{min(found)} um, under the {row.FINGER_MIN} um model floor")
     return faults
 
 

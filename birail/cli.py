@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from birail import bench, cdl, cell as cells, row, rules, spice, vectors, verilog
+from birail import bench, cdl, cell as cells, rails, row, rules, spice, vectors, verilog
 from birail.layout import LayoutError, draw, magic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,6 +55,9 @@ def extract(names):
     if result.returncode != 0:
         raise SystemExit(f"signoff extract exited {result.returncode}")
     _time("extract", " ".join(description.short for description in chosen), start)
+    for description in chosen:
+        if description.kind == "precharge":
+            print(rails.extracted(description, BUILD / "extracted"), flush=True)
 
 
 def _extra(text):

@@ -8,6 +8,7 @@ TRACK_PITCH = 0.37
 TRACKS = 9
 FREE_TRACKS = tuple(range(1, 8))      # 0 and 8 lie under the rails
 GAP_PAD_TRACK = 4                     # poly pads between the strips
+SHARED_PAD_TRACKS = (3, 5)            # n and p pads of a lane that holds two gate nets
 
 # VERTICAL GRID (li1 pins, met2)
 GRID_OFFSET = 0.24
@@ -29,11 +30,13 @@ NSTRIP = (0.315, 1.155)
 PSTRIP = (2.175, 3.015)
 FINGER_MAX = 0.84
 FINGER_MIN = 0.42                     # least nfet width the combined models bin at L = 0.15 um
+SHARED_FINGER_MAX = 0.70              # a lane with an n pad on track 3 and a p pad on track 5
+WIDTH_GRID = 0.01
 GATE_LENGTH = 0.15
 
 # COLUMNS
 LANE = 0.24                           # gates and contacts sit on lanes
-FIRST_LANE = 0.72                     # x of lane 0, a site centre
+FIRST_LANE = 0.48                     # x of lane 0; odd lanes are site centres
 
 
 def track_y(track):
@@ -111,11 +114,31 @@ def check(rules):
     if NWELL_BOTTOM - (NSTRIP[0] + tie) < rules["difftap.11"] - slack:
         problems.append("the p tap at the bottom of the n strip is too near the n-well (difftap.11)")
 
+    # SHARED LANES
+    # Stacked pads keep licon.14 to fingers of SHARED_FINGER_MAX, and a finger
+    # one width step wider would break it.
+    low_track, high_track = SHARED_PAD_TRACKS
+    n_room = track_y(low_track) - rules["licon.1"] / 2 - rules["licon.14"] - NSTRIP[0]
+    p_room = PSTRIP[1] - track_y(high_track) - rules["licon.1"] / 2 - rules["licon.14"]
+    room = min(n_room, p_room)
+    if SHARED_FINGER_MAX > room + slack:
+        problems.append(f"a shared lane's finger of {SHARED_FINGER_MAX} um comes nearer its pad "
+                        f"than licon.14 (room for {room:.3f} um)")
+    elif SHARED_FINGER_MAX + WIDTH_GRID <= room + slack:
+        problems.append(f"a shared lane holds {room:.3f} um fingers, more than its maximum of "
+                        f"{SHARED_FINGER_MAX} um")
+    if SHARED_FINGER_MAX > FINGER_MAX + slack or SHARED_FINGER_MAX < FINGER_MIN - slack:
+        problems.append("a shared lane's finger maximum lies outside the strip's finger range")
+
     # LANE 0
-    # Every diffusion run starts on a contact, so lane 0 holds at most a contact.
+    # Every diffusion run starts on a contact, so lane 0 holds at most a contact,
+    # and it sits on the nearest lane position that keeps the edge clearance.
     if FIRST_LANE - contact_diffusion / 2 < EDGE_CLEARANCE - slack:
         problems.append(f"diffusion at lane 0 comes {FIRST_LANE - contact_diffusion / 2:.3f} um "
                         f"from the cell edge, under the edge clearance")
-    if not on_grid(FIRST_LANE):
-        problems.append("lane 0 is not a site centre")
+    elif FIRST_LANE - LANE - contact_diffusion / 2 >= EDGE_CLEARANCE - slack:
+        problems.append(f"lane 0 at {FIRST_LANE} um could sit one lane nearer the cell edge")
+    steps = FIRST_LANE / LANE
+    if abs(steps - round(steps)) > 1e-6 or not (on_grid(FIRST_LANE) or on_grid(FIRST_LANE + LANE)):
+        problems.append("lane 0 is off the lane grid, so no lane is a site centre")
     return problems

@@ -44,7 +44,10 @@ def test_track_out_of_row():
 
 def test_grid():
     assert row.grid_x(0) == 0.24 and row.grid_x(3) == 1.68
-    assert row.on_grid(row.lane_x(0)) and not row.on_grid(row.lane_x(1))
+    assert row.lane_x(0) == 0.48
+    # odd lanes are site centres
+    assert row.on_grid(row.lane_x(1)) and not row.on_grid(row.lane_x(0))
+    assert row.on_grid(row.lane_x(3)) and not row.on_grid(row.lane_x(2))
 
 
 def test_row_keeps_rules():
@@ -73,8 +76,8 @@ LIMITS = {
     "p strip past edge": ({}, {"PSTRIP": (2.18, 3.02)}, "nearer the row edge"),
     "two least fingers": ({}, {"FINGER_MIN": 0.42}, None),
     "least finger past half": ({}, {"FINGER_MIN": 0.425}, "two least fingers"),
-    "licon.14 at limit": ({"licon.14": 0.425}, {}, None),
-    "licon.14 past": ({"licon.14": 0.43}, {}, "licon.14"),
+    "licon.14 at limit": ({"licon.14": 0.425}, {"SHARED_FINGER_MAX": 0.47}, None),
+    "licon.14 past": ({"licon.14": 0.43}, {"SHARED_FINGER_MAX": 0.46}, "no room for a poly contact"),
     "li.1 at the rail strip": ({"li.1": 0.17}, {}, None),
     "li.1 past": ({"li.1": 0.175}, {}, "narrower than li.1"),
     "difftap.9 at limit": ({"difftap.9": 0.51}, {}, None),
@@ -89,11 +92,22 @@ LIMITS = {
     "difftap.10 past": ({"difftap.10": 0.945}, {}, "difftap.10"),
     "difftap.11 at limit": ({"difftap.11": 0.94}, {}, None),
     "difftap.11 past": ({"difftap.11": 0.945}, {}, "difftap.11"),
-    "lane 0 at a site centre": ({}, {"FIRST_LANE": 0.72}, None),
     "lane 0 on the edge": ({}, {"FIRST_LANE": 0.24}, "diffusion at lane 0 comes 0.115 um from the cell edge"),
-    "lane 0 contact at edge clearance": ({"licon.5a": 0.32}, {}, None),
-    "lane 0 contact past": ({"licon.5a": 0.325}, {}, "diffusion at lane 0 comes 0.310 um"),
-    "lane 0 off the grid": ({}, {"FIRST_LANE": 0.96}, "not a site centre"),
+    "lane 0 contact at edge clearance": ({"licon.5a": 0.08}, {}, None),
+    "lane 0 contact past": ({"licon.5a": 0.085}, {}, "diffusion at lane 0 comes 0.310 um"),
+    "lane 0 a lane out for a wider contact": ({"licon.5a": 0.085}, {"FIRST_LANE": 0.72}, None),
+    "lane 0 a lane out past": ({"licon.5a": 0.08}, {"FIRST_LANE": 0.72},
+                               "lane 0 at 0.72 um could sit one lane nearer the cell edge"),
+    "lane 0 off the grid": ({}, {"FIRST_LANE": 0.485}, "lane 0 is off the lane grid"),
+    "shared maximum at licon.14": ({"licon.14": 0.195}, {}, None),
+    "shared maximum past licon.14": ({"licon.14": 0.2}, {},
+                                     "finger of 0.7 um comes nearer its pad than licon.14 (room for 0.695 um)"),
+    "shared maximum the widest that fits": ({"licon.14": 0.19}, {}, None),
+    "shared maximum under a wider fit": ({"licon.14": 0.185}, {},
+                                         "a shared lane holds 0.710 um fingers, more than its maximum of 0.7 um"),
+    "shared maximum past": ({}, {"SHARED_FINGER_MAX": 0.71}, "finger of 0.71 um comes nearer its pad"),
+    "shared maximum a step short": ({}, {"SHARED_FINGER_MAX": 0.69}, "more than its maximum of 0.69 um"),
+    "shared pads on tracks 3 and 6": ({}, {"SHARED_PAD_TRACKS": (3, 6)}, "(room for 0.335 um)"),
 }
 
 

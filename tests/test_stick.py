@@ -7,6 +7,7 @@ from birail.layout import stick
 DEVICES = {
     "MN": SimpleNamespace(strip="n", gate="A", drain="Y", source="VGND"),
     "MP": SimpleNamespace(strip="p", gate="A", drain="Y", source="VPWR"),
+    "MPb": SimpleNamespace(strip="p", gate="B", drain="Y", source="VPWR"),
 }
 
 
@@ -20,7 +21,7 @@ def tokens(lanes):
 
 def test_fold_in_place():
     found, mapping = stick.expand(strips("VGND MN Y", ". . ."),
-                                  lambda name: [0.5, 0.5, 0.5] if name == "MN" else [0.5])
+                                  lambda name: [0.5, 0.5, 0.5] if name == "MN" else [0.5], DEVICES)
     assert tokens(found["n"]) == ["VGND", "MN", "Y", "MN", "VGND", "MN", "Y"]
     assert tokens(found["p"]) == ["."] * 7
     assert mapping == {0: 0, 1: 1, 2: 6}
@@ -29,20 +30,29 @@ def test_fold_in_place():
 def test_fold_beside_a_contact_at_a_run_end():
     # the p diffusion ends at lane 1, so the lanes added after it hold none
     found, _ = stick.expand(strips("VGND MN Y", ". Y ."),
-                            lambda name: [0.5, 0.5, 0.5] if name == "MN" else [0.5])
+                            lambda name: [0.5, 0.5, 0.5] if name == "MN" else [0.5], DEVICES)
     assert tokens(found["p"]) == [".", "Y", ".", ".", ".", ".", "."]
     assert stick.check(found["p"], DEVICES, "p", 3) == []
 
 
 def test_fold_under_a_continuing_run():
     found, _ = stick.expand(strips("VGND MN Y", "Y _ Y"),
-                            lambda name: [0.5, 0.5, 0.5] if name == "MN" else [0.5])
+                            lambda name: [0.5, 0.5, 0.5] if name == "MN" else [0.5], DEVICES)
     assert tokens(found["p"]) == ["Y", "_", "_", "_", "_", "_", "Y"]
 
 
-def test_even_fold_refused():
-    with pytest.raises(stick.StickError, match="MN needs 2 fingers"):
-        stick.expand(strips("VGND MN Y", ". . ."), lambda name: [0.5, 0.5])
+def test_even_fold_between_one_net():
+    # the contact between the two fingers takes the other terminal
+    found, mapping = stick.expand(strips("Y MN Y", ". . ."), lambda name: [0.5, 0.5], DEVICES)
+    assert tokens(found["n"]) == ["Y", "MN", "VGND", "MN", "Y"]
+    assert mapping == {0: 0, 1: 1, 2: 4}
+    assert stick.check(found["n"], DEVICES, "n", 3) == []
+
+
+def test_even_fold_at_two_placements():
+    found, _ = stick.expand(strips("VGND MN VGND MN VGND", ". . . . ."), lambda name: [0.5] * 4, DEVICES)
+    assert tokens(found["n"]) == ["VGND", "MN", "Y", "MN", "VGND", "MN", "Y", "MN", "VGND"]
+    assert stick.check(found["n"], DEVICES, "n", 3) == []
 
 
 def test_break_under_three_lanes():
@@ -98,11 +108,21 @@ def test_gates_touch():
 
 def test_shared_poly_folds_alike():
     both = strips("VGND MN Y", "VPWR MP Y")
-    with pytest.raises(stick.StickError, match="MN and MP share a poly but fold differently"):
-        stick.expand(both, lambda name: [0.5, 0.5, 0.5] if name == "MN" else [0.5])
-    found, _ = stick.expand(strips("VGND MN Y", "VPWR MP Y"), lambda name: [0.5, 0.5, 0.5])
+    with pytest.raises(stick.StickError, match="MN and MP share a lane but fold differently"):
+        stick.expand(both, lambda name: [0.5, 0.5, 0.5] if name == "MN" else [0.5], DEVICES)
+    found, _ = stick.expand(strips("VGND MN Y", "VPWR MP Y"), lambda name: [0.5, 0.5, 0.5], DEVICES)
     assert tokens(found["n"]) == ["VGND", "MN", "Y", "MN", "VGND", "MN", "Y"]
     assert tokens(found["p"]) == ["VPWR", "MP", "Y", "MP", "VPWR", "MP", "Y"]
+
+
+def test_shared_lane_folds_alike():
+    # gates of two nets on one lane
+    with pytest.raises(stick.StickError, match="MN and MPb share a lane but fold differently"):
+        stick.expand(strips("VGND MN Y", "VPWR MPb Y"),
+                     lambda name: [0.5, 0.5, 0.5] if name == "MN" else [0.5], DEVICES)
+    found, _ = stick.expand(strips("VGND MN Y", "VPWR MPb Y"), lambda name: [0.5, 0.5, 0.5], DEVICES)
+    assert tokens(found["n"]) == ["VGND", "MN", "Y", "MN", "VGND", "MN", "Y"]
+    assert tokens(found["p"]) == ["VPWR", "MPb", "Y", "MPb", "VPWR", "MPb", "Y"]
 
 
 @pytest.mark.parametrize("n, filled", [
@@ -111,13 +131,13 @@ def test_shared_poly_folds_alike():
 ], ids=["spacers", "empty"])
 def test_fold_in_the_p_strip(n, filled):
     found, mapping = stick.expand(strips(n, "VPWR MP Y"),
-                                  lambda name: [0.5, 0.5, 0.5] if name == "MP" else [0.5])
+                                  lambda name: [0.5, 0.5, 0.5] if name == "MP" else [0.5], DEVICES)
     assert tokens(found["p"]) == ["VPWR", "MP", "Y", "MP", "VPWR", "MP", "Y"]
     assert tokens(found["n"]) == filled
     assert mapping == {0: 0, 1: 1, 2: 6}
 
 
 def test_single_p_finger_stays():
-    found, mapping = stick.expand(strips("Y _ Y", "VPWR MP Y"), lambda name: [0.5])
+    found, mapping = stick.expand(strips("Y _ Y", "VPWR MP Y"), lambda name: [0.5], DEVICES)
     assert tokens(found["p"]) == ["VPWR", "MP", "Y"]
     assert mapping == {0: 0, 1: 1, 2: 2}

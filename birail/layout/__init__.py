@@ -1,1 +1,2 @@
-from birail.layout.draw import LayoutError, draw  # noqa: F401
+from birail.layout.dims import LayoutError  # noqa: F401
+from birail.layout.draw import draw  # noqa: F401

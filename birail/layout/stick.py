@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from birail import row
 from birail.layout.geometry import units
 
 EMPTY = "."
@@ -38,14 +39,51 @@ def parse(text, devices, strip):
     return lanes
 
 
-def expand(strips, widths_of):
+def fold(cell, device):
+    """Placements, parity and finger maximum of a device, read from the stick order.
+
+    A placement between two contacts of one net folds into an even count of
+    fingers. A gate on a lane whose other strip holds a gate of another net
+    takes the shared lane's finger maximum, because its pad sits beside the
+    other gate's.
+    """
+    strip = "p" if device.type == "pfet" else "n"
+    tokens = cell.layout.get(strip, "").split()
+    other = cell.layout.get("n" if strip == "p" else "p", "").split()
+    gates = {entry.name: entry.gate for entry in cell.devices}
+    spots = [index for index, token in enumerate(tokens) if token == device.name]
+    if not spots:
+        return 1, False, row.FINGER_MAX
+    parities, maximum = set(), row.FINGER_MAX
+    for index in spots:
+        left, right = (_token_side(tokens, index, step, gates) for step in (-1, 1))
+        parities.add(left is not None and left == right)
+        if index < len(other) and other[index] in gates and gates[other[index]] != device.gate:
+            maximum = row.SHARED_FINGER_MAX
+    if len(parities) > 1:
+        raise StickError(f"{device.name} sits between one net at some placements and two at others")
+    return len(spots), parities.pop(), maximum
+
+
+def _token_side(tokens, index, step, gates):
+    position = index + step
+    while 0 <= position < len(tokens) and tokens[position] == SPACER:
+        position += step
+    if 0 <= position < len(tokens) and tokens[position] != EMPTY and tokens[position] not in gates:
+        return tokens[position]
+    return None
+
+
+def expand(strips, widths_of, devices):
     """Fold devices whose width needs more fingers than their placements.
 
     strips maps "n" and "p" to lane lists; widths_of(device) gives the finger
     widths of every placement. Each placement of a device with f fingers
-    becomes 2f - 1 lanes, so f must be odd; the other strip gets empty or
-    spacer lanes in the same place. Returns new strips and a map from old to
-    new lane numbers.
+    becomes 2f - 1 lanes, and the contacts between its fingers alternate
+    between its other terminal and the net on its left, so an even count
+    ends on the net it started from. The other strip gets empty or spacer
+    lanes in the same place. Returns new strips and a map from old to new
+    lane numbers.
     """
     count = len(strips["n"])
     if len(strips["p"]) != count:
@@ -58,19 +96,13 @@ def expand(strips, widths_of):
             if lane.kind == "gate":
                 fingers = widths_of(lane.device)
                 placements = sum(1 for other in strips[strip] if other.device == lane.device)
-                per = len(fingers) // placements
-                if per % 2 == 0:
-                    raise StickError(
-                        f"{lane.device} needs {per} fingers at each of its {placements} "
-                        f"placements; an even count cannot keep its drain and source sides, "
-                        f"so place it once more in the stick order")
-                extra = max(extra, per - 1)
+                extra = max(extra, len(fingers) // placements - 1)
         per_lane.append(extra)
     for index in range(count):
         nlane, plane = strips["n"][index], strips["p"][index]
         if per_lane[index] and nlane.kind == "gate" and plane.kind == "gate":
             if len(widths_of(nlane.device)) != len(widths_of(plane.device)):
-                raise StickError(f"{nlane.device} and {plane.device} share a poly but fold differently")
+                raise StickError(f"{nlane.device} and {plane.device} share a lane but fold differently")
 
     mapping, result = {}, {"n": [], "p": []}
     for index in range(count):
@@ -84,8 +116,9 @@ def expand(strips, widths_of):
                 continue
             if lane.kind == "gate":
                 left = _side_net(lanes, index, -1)
-                right = _side_net(lanes, index, +1)
-                nets = [right, left]
+                _side_net(lanes, index, +1)
+                device = devices[lane.device]
+                nets = [device.source if left == device.drain else device.drain, left]
                 for finger in range(extra + 1):
                     result[strip].append(Lane(lane.token, "gate", lane.net, lane.device))
                     if finger < extra:

@@ -181,12 +181,12 @@ true = "MNy"
 false = "MNyn"
 
 # STICK ORDER
-# One token a lane (0.24 um). True rail left of lane 13, false rail right of it;
+# One token a lane (0.24 um). True rail left of lane 14, false rail right of it;
 # the pull-down network and the split footer sit on their own at the right.
 [layout]
-#    0 1 2   3    4       5  6 7 8  9 10    11   12     13 14     15   16    17 18 19 20 21 22      23   24   25 26  27 28 29 30  31 32  33 34     35   36     37 38   39 40   41
-p = "Y _ MPy VPWR MPpre_t st . . st _ MPx_t VPWR .      .  .      VPWR MPx_f _  sf .  .  sf MPpre_f VPWR MPyn _  Y_N .  .  .  .   .  .   .  .      .    .      .  .    .  .    ."
-n = "Y _ MNy VGND .       .  . . st _ MNx_t wt   MNeq_t eq MNeq_f wf   MNx_f _  sf .  .  .  .       VGND MNyn _  Y_N .  .  wt MNa n1 MNb z  MNfoot VGND MNfoot z  MNbn wf MNan n1"
+#    0 1 2 3   4    5       6  7 8 9  10 11    12   13     14 15     16   17    18 19 20 21 22 23      24   25   26 27  28 29 30 31  32 33  34 35     36   37     38 39   40 41   42
+p = ". Y _ MPy VPWR MPpre_t st . . st _  MPx_t VPWR .      .  .      VPWR MPx_f _  sf .  .  sf MPpre_f VPWR MPyn _  Y_N .  .  .  .   .  .   .  .      .    .      .  .    .  .    ."
+n = ". Y _ MNy VGND .       .  . . st _  MNx_t wt   MNeq_t eq MNeq_f wf   MNx_f _  sf .  .  .  .       VGND MNyn _  Y_N .  .  wt MNa n1 MNb z  MNfoot VGND MNfoot z  MNbn wf MNan n1"
 
 [layout.pads]
 MNa = 7
@@ -195,13 +195,13 @@ MNbn = 7
 MNan = 7
 
 [layout.pins]
-CLK = [34, 6]
+CLK = [35, 6]
 
 [layout.route]
-st = [{ track = 3, lanes = [2, 8, 16] }, { track = 7, lanes = [5, 8] }]
-sf = [{ track = 5, lanes = [10, 18, 24] }, { track = 7, lanes = [18, 21] }]
-CLK = [{ track = 4, lanes = [4, 22, 34, 36] }]
-wt = [{ track = 2, lanes = [11, 29] }]
-wf = [{ track = 1, lanes = [15, 39] }]
-z = [{ track = 2, lanes = [33, 37] }]
-n1 = [{ track = 3, lanes = [31, 41] }]
+st = [{ track = 3, lanes = [3, 9, 17] }, { track = 7, lanes = [6, 9] }]
+sf = [{ track = 5, lanes = [11, 19, 25] }, { track = 7, lanes = [19, 22] }]
+CLK = [{ track = 4, lanes = [5, 23, 35, 37] }]
+wt = [{ track = 2, lanes = [12, 30] }]
+wf = [{ track = 1, lanes = [16, 40] }]
+z = [{ track = 2, lanes = [34, 38] }]
+n1 = [{ track = 3, lanes = [32, 42] }]

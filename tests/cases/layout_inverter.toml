@@ -25,5 +25,5 @@ source = "VGND"
 seed = 0.42
 
 [layout]
-n = "Y _ MN VGND"
-p = "Y _ MP VPWR"
+n = ". Y _ MN VGND"
+p = ". Y _ MP VPWR"
