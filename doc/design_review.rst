@@ -43,11 +43,13 @@ Review of the plan
      - ``tests/test_cell.py``: ``test_finger_floor`` (0.41 um refused,
        0.42 um accepted), ``test_finger_floor_after_folding`` (two
        placements of 0.82 um), ``test_fingers_at_strip_edge`` (0.84 um is
-       one finger, 0.85 um two), and ``tests/test_layout.py``:
-       ``test_finger_under_floor_refused`` (0.41 um refused by the
-       generator) and ``test_finger_count`` (0.84, 1.26 and 1.70 um give
-       one, three and three fingers). The penalty for a candidate that
-       fails to draw comes with the sizing loop.
+       one finger, 0.85 um three between drain and source),
+       ``test_even_placement_floor`` (0.84 um is two fingers between two
+       contacts of one net, 0.83 um refused) and ``test_odd_placement_floor``,
+       and ``tests/test_layout.py``: ``test_finger_under_floor_refused``,
+       ``test_odd_fold_under_floor_refused`` and ``test_even_fold_at_the_floor``
+       (the same limits in the generator) and ``test_finger_count``. The
+       penalty for a candidate that fails to draw comes with the sizing loop.
    * - 4
      - Equaliser fault crashes the build
      - Pairs are declared in the description, a net with one terminal is
@@ -164,8 +166,16 @@ Review at the first landing
        AND2 (``build/times.csv`` of the run at commit 1061c18).
    * - 19
      - Shared lanes cannot hold every width the loop may choose
-     - A shared lane has its own finger maximum of 0.70 um.
-     - Pending ``review:19`` until the dense generator step.
+     - A lane that holds an n gate and a p gate of different nets has its
+       pads on tracks 3 and 5 and a finger maximum of 0.70 um, which
+       ``Cell.fold`` gives for each device from the stick order, so the
+       generator folds by it and the sizing loop can bound its widths by it.
+     - ``tests/test_row.py`` (the maximum against licon.14 and the pad
+       tracks, and a 0.01 um wider finger flagged), ``tests/test_cell.py``
+       (``test_shared_lane_fold``, ``test_fingers_under_a_lower_maximum``) and
+       ``tests/test_layout.py`` (``test_shared_lane_holds_one_0_70_finger``,
+       ``test_shared_lane_refuses_0_71_folded_into_three``,
+       ``test_shared_lane_folds_alike``, ``test_shared_lane_draws``).
    * - 20
      - Pin charge and the driver's supply disagree on a Miller pin
      - The bench compares the two at one point and states the difference.

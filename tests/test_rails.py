@@ -201,6 +201,7 @@ def extract(tmp_path, monkeypatch):
     folder.mkdir()
     (folder / "case__rails_1.spice").write_text(NETLIST.read_text())
     monkeypatch.setattr(cli, "BUILD", tmp_path)
+    monkeypatch.setattr(cli, "write_views", lambda cell, table: None)
     monkeypatch.setattr(cli.shutil, "which", lambda name: f"/bin/{name}")
     monkeypatch.setattr(cli.subprocess, "run",
                         lambda command, cwd: subprocess.CompletedProcess(command, 0))
