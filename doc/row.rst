@@ -42,17 +42,20 @@ free track, and only where the stretched bar keeps li.3 from every other net.
    * - p strip
      - y = 2.175 to 3.015 um, pfets grow downward from its top
    * - finger
-     - at most 0.84 um (one strip) and at least 0.42 um
+     - at most 0.84 um (one strip) and at least 0.42 um; at most 0.70 um on
+       a shared lane
    * - lanes
      - gates and diffusion contacts sit on lanes 0.24 um apart, lane 0 at
-       x = 0.72 um, so that even lanes are site centres
+       x = 0.48 um, the nearest lane position whose contact diffusion keeps
+       the edge clearance, so that odd lanes are site centres
    * - diffusion break
      - at least three lanes between two runs, because the runs end on
        contacts whose diffusion reaches 0.125 um past the lane (licon.5a)
        and the two diffusions need 0.27 um between them (difftap.3)
    * - gate pads
      - poly contacts on track 4 between the strips, unless the description
-       names another track for a device
+       names another track for a device; on a shared lane the n gate's pad is
+       on track 3 and the p gate's on track 5
    * - cell width
      - a whole number of sites
 
@@ -70,6 +73,13 @@ The n strip ends 0.51 um below the n-well (difftap.9 asks 0.34 um) and the
 p strip starts 0.51 um above it (difftap.8 asks 0.18 um). The 1.02 um
 between the strips holds the poly contacts of the gates, at the height of
 track 4, 0.425 um from either strip (licon.14 asks 0.19 um).
+
+A lane may hold an n gate and a p gate of different nets. Each then gets its
+own poly line and pad, the n pad on track 3 and the p pad on track 5, which
+are 0.41 um apart (poly.2 asks 0.21 um). Both pads keep licon.14 from fingers
+of up to 0.705 um, so a device placed on such a lane folds with a finger
+maximum of 0.70 um on the width grid, and ``row.check`` flags a maximum that
+breaks licon.14 or one that a 0.01 um wider finger would still keep.
 
 Cell abstracts
 --------------
@@ -108,3 +118,39 @@ the top of the p strip and at the bottom of the n strip, each 0.94 um from
 the n-well edge (difftap.10 and difftap.11). The block's tapcell step places
 it in a checkerboard at 14 um pitch, so every device lies within 15 um of a
 tap of its well.
+
+Generator
+---------
+
+``birail.layout`` draws a description in four steps, one module each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - step
+   * - ``stick.py``
+     - lanes and folding: parses the stick order, folds each device into
+       fingers of the least count of the right parity (odd between its drain
+       and source, even between two contacts of one net) under the finger
+       maximum of its lanes, and checks runs, terminals and breaks
+   * - ``wiring.py``
+     - diffusion, contacts, crossings, li1 jumpers, metal 1 routes and the
+       li1 bars
+   * - ``pads.py``
+     - gate poly and pads, each judged against the diffusion drawn on the
+       lanes around it, and the pins with their access points
+   * - ``magic.py``
+     - the Magic script that paints the cell and writes its LEF
+
+A net contacted in both strips on one lane gets a single li1 bar across the
+gap (a crossing) only where no gate lies on either neighbouring lane, because
+a bar across the gap would come within 0.07 um of that gate's pad. A jumper
+is an li1 bar on a lane with no gate and no contact in either strip (an empty
+lane, a diffusion break or a spacer); it joins the contacts of its net on the
+lanes beside it and takes route landings, so a net can cross the gap without
+a contact of its own. Every such refusal is a sentence naming the lane and
+the rule. ``python3 -m birail extract`` draws each cell, extracts it through
+``signoff extract`` and prints, for every pair of mirrored nets, which rail
+is heavier and by how much, with the coupling between pairs; the figures go
+to ``build/extracted/CELL.rails.json``.

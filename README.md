@@ -32,7 +32,7 @@ that list.
 |---|---|
 | `make install` | the package and the Python packages it imports, again after a change to `pyproject.toml` |
 | `make views` | copies the views just built over the committed `cdl/`, `lef/` and `verilog/` |
-| `make extract` | `signoff extract` of every cell into `build/extracted/` |
+| `make extract` | each cell from its description through `signoff extract` into `build/extracted/`, timed in `build/times.csv`; for each precharge cell a table of which rail of every mirrored pair is heavier |
 | `make bench` | the vector bench of AND2 at tt and ss on its extraction, figures printed and kept in `build/bench/` |
 | `make study` | the AND2 network study (`benches/and2_study.py`), every candidate under every condition, into `build/study/and2/` |
 | `make ci-time` | the whole CI under `taskset -c 0,1`, with its wall time in `build/times.csv`; fails past 60 minutes |
