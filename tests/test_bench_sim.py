@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from birail import bench, cell as cells, spice
+from birail import bench, cdl, cell as cells, spice
 from conftest import ROOT
 
 CORNER = spice.CORNERS["tt"]
@@ -13,16 +13,27 @@ CAPACITOR = 10e-15
 SWITCHED = 10
 
 
+# The measures are compared on the textbook AND2, whose schematic spreads by
+# about 2 fJ between its extreme pairs. The library's network spreads by
+# hundredths of a fJ, too little for a relative comparison of deviations.
+TEXTBOOK = ROOT / "tests" / "cases" / "layout_and2_textbook.toml"
+
+
 @pytest.fixture(scope="module")
 def and2():
-    return cells.load("and2")
+    return cells.read(TEXTBOOK)
 
 
 @pytest.fixture(scope="module")
-def session(and2, tmp_path_factory):
-    """The AND2 schematic through the bench at tt, ordered pairs and setup vectors."""
+def schematic(and2, tmp_path_factory):
+    return cdl.write(and2, tmp_path_factory.mktemp("schematic"))
+
+
+@pytest.fixture(scope="module")
+def session(and2, schematic, tmp_path_factory):
+    """The textbook AND2 schematic through the bench at tt, ordered pairs and setup vectors."""
     folder = tmp_path_factory.mktemp("bench")
-    options = bench.Options(schematic=True, thesis=False, late="B")
+    options = bench.Options(netlist=schematic, thesis=False, late="B")
     return bench.session(and2, CORNER, folder, options), folder
 
 
@@ -55,12 +66,11 @@ def test_capacitor_reads_c_vdd_squared(tmp_path):
 
 # SECOND SIMULATION
 
-def second_deck(pairs, late_rails):
+def second_deck(pairs, late_rails, netlist):
     """AND2 schematic with its own driver chains: each pair is two cycles, the
     second measured by ngspice's .meas. Timing is written out here, apart from
     the bench's."""
     vectors = [vector for pair in pairs for vector in pair]
-    netlist = ROOT / "cdl" / "birail__and2_1.cdl"
     first_edge = 2.5e-9
     rails = {pin: [] for pin in ("A", "A_N", "B", "B_N")}
     clock = []
@@ -118,16 +128,16 @@ def second_deck(pairs, late_rails):
     return "\n".join(lines) + "\n", stop
 
 
-def second_simulation(result, folder):
+def second_simulation(result, folder, and2, netlist):
     by_label = {}
     for record in result["records"]:
         if record["section"] == "pairs" and record["measured"]:
             by_label[(record["previous"], record["vector"])] = record
     least = min(by_label.values(), key=lambda record: record["energy_fj"])
     greatest = max(by_label.values(), key=lambda record: record["energy_fj"])
-    legal = {vector.label: vector for vector in bench.vectorsets.legal(cells.load("and2"))}
+    legal = {vector.label: vector for vector in bench.vectorsets.legal(and2)}
     pairs = [(legal[record["previous"]], legal[record["vector"]]) for record in (least, greatest)]
-    deck, stop = second_deck(pairs, {"B", "B_N"})
+    deck, stop = second_deck(pairs, {"B", "B_N"}, netlist)
     run = spice.run(deck, folder, "second", raw=False)
 
     measured = {}
@@ -165,9 +175,9 @@ def compare(records, energies, delays):
 
 
 @pytest.fixture(scope="module")
-def second(session, tmp_path_factory):
+def second(session, and2, schematic, tmp_path_factory):
     result, _ = session
-    return second_simulation(result, tmp_path_factory.mktemp("second"))
+    return second_simulation(result, tmp_path_factory.mktemp("second"), and2, schematic)
 
 
 def test_bench_agrees_with_second_simulation(second):

@@ -64,7 +64,7 @@ def by_true(result, net):
 # PAIRS
 
 def test_pairs_of_and2():
-    assert rails.net_pairs(cell.load("and2")) == [("st", "sf"), ("wt", "wf"), ("Y", "Y_N")]
+    assert rails.net_pairs(cell.load("and2")) == [("st", "sf"), ("wt", "wf"), ("Y", "Y_N"), ("m1", "p1"), ("p2", "m2")]
 
 
 def test_pairs_of_case_drop_repeats():

@@ -13,5 +13,5 @@ module birail__and2_1 (A, A_N, B, B_N, CLK, Y, Y_N, VGND, VNB, VPB, VPWR);
     inout VPB;
     inout VPWR;
     assign Y = CLK & A & B;
-    assign Y_N = CLK & (B_N | A_N & B);
+    assign Y_N = CLK & (A_N & B | A & B_N | A_N & B_N);
 endmodule
