@@ -235,15 +235,15 @@ The late input of the registered bench stays B: no order separates the
 chosen network, and B was the worse order for every network that showed a
 difference.
 
-AND2 is not yet drawn with it. The generator of this step routes between
-lanes with horizontal met1 on seven tracks and vertical li1 bars only, so
-every inner node has to sit at a run end or between spacers to reach a
-track, and our drawing of the network took 81 lanes. That drawing is kept in
-``doc/cells/and2_study/and2_precharged_nooff.toml``. At 43 sites (20.64 um)
-it passed signoff's lvs, lef and abutment checks and its own drc, but
-signoff's drc of the fillers, which places them beside it between taps,
-found diffusion more than 15 um from a tap (LU.2, LU.3), and the block's
-taps are 14 um apart. On its own extraction that drawing holds the bound:
+The generator of that step routed between lanes with horizontal met1 on
+seven tracks and vertical li1 bars only, so every inner node had to sit at a
+run end or between spacers to reach a track, and our first drawing of the
+network took 81 lanes. That drawing is kept in
+``doc/cells/and2_study/and2_precharged_nooff.toml``, numbered for that
+generator. At 43 sites (20.64 um) it passed signoff's lvs, lef and abutment
+checks, but signoff's drc of the fillers, which places them beside it
+between taps, found diffusion more than 15 um from a tap (LU.2, LU.3). On
+its own extraction it read:
 
 .. list-table::
    :header-rows: 1
@@ -270,25 +270,19 @@ taps are 14 um apart. On its own extraction that drawing holds the bound:
      - 316
      - 533
 
-Its wiring costs much of the schematic's flatness and 75% more energy than
-the schematic with junction areas, and ``wf`` carries 0.82 fF more than
-``wt`` (``st``/``sf`` -0.017 fF, ``Y``/``Y_N`` -0.070 fF). On this drawing A
-late is the worse order. These figures come from the same commands as the
-registered bench (``python3 -m birail bench and2 --corner tt ss --late B``
-and ``--late A``) after ``python3 -m birail views and2`` and ``signoff
-extract`` in a clone at commit badc96f with that file as
-``cells/and2.toml``. A search of stick orders for the 29-device mirror_eq
-network, with at most three spacers beside a gate, found no order that fits
-seven tracks up to 120 lanes, and no routed drawing with longer spacers,
-which it did not rule out. The search reproduced the textbook drawing under
-the same rules, and it was not run on the chosen network. The library therefore keeps the textbook AND2 (23 sites)
-until the dense generator step, with li1 jumpers on break lanes, shared
-lanes and the other features planned there, draws the chosen network within
-the tap pitch. ``ned_and2`` stays in ``signoff/pending`` with the figures
-below.
+These figures come from ``python3 -m birail bench and2 --corner tt ss --late
+B`` and ``--late A`` after ``python3 -m birail views and2`` and ``signoff
+extract`` in a clone at commit badc96f with that file as ``cells/and2.toml``.
 
-Figures of the drawn AND2
--------------------------
+The dense generator step drew the network at 30 sites, and the library's
+AND2 is now that drawing. Its figures, before and after, and what its
+wiring still costs are in ``doc/cells/and2.rst``: 1.85% at tt and 2.51% at
+ss with B late on signoff's run, above the 43-site drawing's, because the
+denser wiring is less even (``wf`` 0.40 fF over ``wt``, ``sf`` 0.20 fF over
+``st``). ``ned_and2`` stays in ``signoff/pending`` with those figures.
+
+Figures of the textbook drawing
+-------------------------------
 
 The registered bench on the extraction of the textbook AND2 (signoff's run
 of ``python3 -m birail bench and2``, B late, in ``signoff run
