@@ -5,6 +5,7 @@ import pytest
 from birail import cell, row, rules
 from birail.layout import LayoutError, draw
 from birail.layout.dims import Dims
+from birail.layout import pads
 from birail.layout.pads import pads_clash
 from birail.layout.geometry import UNIT
 from conftest import ROOT, rules_with
@@ -498,3 +499,29 @@ def test_rail_gate_on_a_shared_lane_is_not_tied():
     layout = draw(description, rules.table())
     y, pad = row.track_y(5), layout.dims.pad_li
     assert [bar.um()[1::2] for bar in li_bars(layout, "VGND", 3)] == [pytest.approx((y - pad, y + pad))]
+
+
+# GATE POLY OF NEIGHBOURING LANES
+# An n gate and a p gate on neighbouring lanes: with the p pad two tracks
+# above the n pad the lines end apart, with it two tracks below they run
+# side by side 0.09 um apart. The p drain sits on an even lane, off the pin
+# grid, so the pin step is left out.
+
+NEIGHBOURS = {"n": ". Y MN VGND . .", "p": ". . VPWR MP Y ."}
+
+
+@pytest.fixture
+def no_pins(monkeypatch):
+    monkeypatch.setattr(pads, "pins", lambda *arguments: None)
+
+
+def test_neighbouring_gates_with_p_pad_above(no_pins):
+    layout = draw(inverter(pads={"MN": 3, "MP": 5}, **NEIGHBOURS), rules.table(), {"MP": 0.42})
+    lines = sorted(shape.um() for shape in layout.shapes if shape.layer == "poly"
+                   and shape.um()[2] - shape.um()[0] < 0.2)
+    assert lines[0][3] + 0.21 <= lines[1][1] + 1e-9
+
+
+def test_neighbouring_gates_with_p_pad_below(no_pins):
+    with refused("gate poly at lanes 2 and 3 is nearer than poly.2"):
+        draw(inverter(pads={"MN": 5, "MP": 3}, **NEIGHBOURS), rules.table(), {"MP": 0.42})

@@ -86,11 +86,21 @@ def _gate(layout, strips, terminals, pads, index, group, pad, source, shared):
             if li_clash(dims, pad_bar, terminal.shape(dims)):
                 raise LayoutError(f"{source}: pad at lane {index} lies too near the li1 of "
                                   f"the contact at lane {terminal.lane} (li.3)")
-    for lane_before, y_before in pads:
-        if lane_before != index and pads_clash(dims, index - lane_before, pad - y_before):
+    for lane_before, y_before, line_before in pads:
+        if lane_before == index:
+            continue
+        if pads_clash(dims, index - lane_before, pad - y_before):
             raise LayoutError(f"{source}: pads at lanes {lane_before} and {index} "
                               f"are nearer than poly.2")
-    pads.append((index, pad))
+        # a line passing beside the other lane's line or pad, as where a p pad
+        # sits below the n pad of the lane beside it
+        pad_before = rect("poly", row.lane_x(lane_before) - dims.pad_poly[0], y_before - dims.pad_poly[1],
+                          row.lane_x(lane_before) + dims.pad_poly[0], y_before + dims.pad_poly[1])
+        if min(distance(line, line_before), distance(line, pad_before),
+               distance(pad_poly, line_before)) < units(dims.poly_space) - SLACK:
+            raise LayoutError(f"{source}: gate poly at lanes {lane_before} and {index} "
+                              f"is nearer than poly.2")
+    pads.append((index, pad, line))
     layout.add("poly", x - dims.gate, low, x + dims.gate, high, f"poly{index}{group[0][1]}")
     layout.add("poly", x - dims.pad_poly[0], pad - dims.pad_poly[1], x + dims.pad_poly[0],
                pad + dims.pad_poly[1], f"poly{index}{group[0][1]}")
