@@ -131,18 +131,22 @@ two devices. The inner precharge pfets are paired as ``m1``/``p1`` and
 Layout
 ------
 
-The cell is 14.40 x 3.33 um, 30 sites, with 28 fingers (18 in the n strip,
-10 in the p strip), which is 0.58 fingers per um2. The first drawing (the
+The cell is 13.92 x 3.33 um, 29 sites, with 28 fingers (18 in the n strip,
+10 in the p strip), which is 0.60 fingers per um2. The first drawing (the
 textbook network of 17 devices) was 23 sites with 18 fingers, 0.49 per um2.
 
-The sense amplifier sits on the left (lanes 0 to 22) and is mirrored in its
-stick order: the Y inverter, MPpre_t, the core ``st x_t wt eq_t eq eq_f wf
-x_f sf`` under an empty p strip where the equaliser's gates reach VPWR,
-MPpre_f and the Y_N inverter. Y, ``st``, ``sf`` and Y_N cross the gap on li1
-jumpers on the break lanes. The network follows in one run: the ``wt`` side
-with ``p2`` and ``p1`` as crossings under MPp2 and MPp1, which sit on shared
-lanes over MNan2 and MNan1, then the ``wf`` side, then B, B_N and the footer
-under MPm1 and MPm2.
+The sense amplifier takes lanes 0 to 21 in the textbook drawing's mirrored
+stick order: the Y inverter, MPpre_t over the empty n strip, the core ``st
+x_t wt eq_t eq eq_f wf x_f sf`` under an empty p strip where the
+equaliser's gates reach VPWR, MPpre_f and the Y_N inverter. Y, ``st``,
+``sf`` and Y_N cross the gap on li1 jumpers on the break lanes, and ``st``
+and ``sf`` run on tracks 4 and 3 over mirrored spans. The network runs from
+lane 24 to the right edge in one trail (``m1 a1 wt a2 p2 an2 wt an1 p1 a4 wf
+a3 m2 an4 wf an3 m1 b z f VGND f z bn m2``): ``m1`` with its jumper and
+MPm1 on a spacer, ``p2`` and ``p1`` each between spacers so that their own
+lane crosses the gap, with MPp2 and MPp1 on the A_N gates beside them, then
+B, the footer with MPm2 on its second finger, B_N, and ``m2`` with its
+jumper on the cell edge.
 
 Contacted-pitch bound
 ~~~~~~~~~~~~~~~~~~~~~
@@ -155,7 +159,7 @@ lanes. That is 2 x 18 + 3 + 4 = 43 lanes; with lane 0 at 0.48 um and the
 diffusion of the last contact 0.44 um from the edge, 11.00 um, which is
 **23 sites**. The same count gives 17 sites for the textbook network.
 
-The drawing is seven sites over that bound. Eight nets (Y, Y_N, ``st``,
+The drawing is six sites over that bound. Eight nets (Y, Y_N, ``st``,
 ``sf``, ``m1``, ``m2``, ``p1``, ``p2``) have contacts in both strips, and li1
 can cross the gap only on a lane whose neighbours hold no gate, because a
 gate's pad sits in the gap 0.07 um from a bar there (li.3). Each such
@@ -163,13 +167,14 @@ crossing costs a break lane, an edge lane or two spacers, which puts the
 least width near 49 lanes (26 sites) before any track is assigned, and the
 seven metal 1 tracks then decide the rest: ``wt`` and ``wf`` both run from
 the sense amplifier into the network on tracks 1 and 2, an n pad on a shared
-lane keeps the contacts beside it on track 1, and the pins B, B_N and CLK
-need tracks that no other net passes over them. Two independent searches of
-stick orders reached 29 and 30 sites that pass signoff; the 29-site one read
-4.2% NED at tt on its extraction, so the library keeps the 30-site one.
-Signoff's drc failed (LU.2, LU.3) for drawings of this network at 35 and 39
-sites, where diffusion lies more than 15 um from the tap beside the fillers,
-and passed at 31.
+lane keeps the contacts beside it on track 1, and the six CLK pfets need
+homes beside the nets they precharge. Two independent searches of stick
+orders reached 29 and 30 sites that pass signoff; neither found 28. The
+30-site drawing, with ``st`` and ``sf`` on unlike routes, read 1.85% (tt) and
+2.51% (ss) NED with B late, so the evenness of the sense routes decides the
+bound row as much as the width does. Signoff's drc failed (LU.2, LU.3) for
+drawings of this network at 35 and 39 sites, where diffusion lies more than
+15 um from the tap beside the fillers, and passed at 31.
 
 Rail pairs
 ~~~~~~~~~~
@@ -177,7 +182,7 @@ Rail pairs
 Total extracted capacitance of each rail (every capacitor on the net, with
 coupling counted as if the far net were grounded), from
 ``python3 -m birail extract and2``, in fF. Before is the textbook drawing at
-commit 63a36f3, after is this drawing at commit a138443.
+commit 63a36f3, after is this drawing at commit 53709ed.
 
 .. list-table::
    :header-rows: 1
@@ -194,40 +199,39 @@ commit 63a36f3, after is this drawing at commit a138443.
      - 2.100
      - 2.066
      - ``st`` by 0.034
-     - 1.899
-     - 2.097
-     - ``sf`` by 0.198
+     - 1.957
+     - 1.995
+     - ``sf`` by 0.039
    * - ``wt``/``wf``
      - 1.225
      - 1.664
      - ``wf`` by 0.440
-     - 1.730
-     - 2.134
-     - ``wf`` by 0.404
+     - 1.733
+     - 2.176
+     - ``wf`` by 0.443
    * - Y/Y_N
      - 0.336
      - 0.408
      - Y_N by 0.071
-     - 0.417
-     - 0.506
-     - Y_N by 0.089
+     - 0.403
+     - 0.544
+     - Y_N by 0.142
    * - ``m1``/``p1``
      - no such nets
      -
      -
-     - 1.860
-     - 0.456
-     - ``m1`` by 1.404
+     - 2.086
+     - 0.469
+     - ``m1`` by 1.617
    * - ``p2``/``m2``
      - no such nets
      -
      -
-     - 0.455
-     - 1.293
-     - ``m2`` by 0.838
+     - 0.482
+     - 1.264
+     - ``m2`` by 0.782
 
-Coupling between the sense nets and the sources, the pair the first review
-named, in fF:
+Coupling between the sense nets, the sources and the outputs, in fF:
 
 .. list-table::
    :header-rows: 1
@@ -238,29 +242,35 @@ named, in fF:
      - after
    * - ``st``-``wt`` against ``sf``-``wf``
      - 0.213 / 0.047
-     - 0.035 / 0.306
+     - 0.034 / 0.307
    * - ``st``-``wf`` against ``sf``-``wt``
      - 0.010 / 0.054
-     - 0.024 / 0.096
+     - 0.019 / 0.097
    * - ``st``-Y against ``sf``-Y_N
      - 0.082 / 0.082
-     - 0.104 / 0.085
+     - 0.076 / 0.069
    * - ``wt``-``p2`` against ``wf``-``m2``
      - no such nets
-     - 0.059 / 0.154
+     - 0.059 / 0.153
+   * - Y-``p1`` against Y_N-``m1``
+     - no such nets
+     - 0.000 / 0.158
 
-No pair is within 0.05 fF. ``m1`` and ``m2`` each carry one more nfet
-junction than ``p1`` and ``p2`` (MNb and MNbn), which no drawing removes, but
-most of their excess is wire: ``m1`` joins the network's first contact to
-the one beside MNb over 22 lanes of track 6, and ``m2`` its two contacts over
-14 lanes of track 1. ``wf`` is heavier because its route from the sense
-amplifier reaches further into the network (lanes 13 to 44 against 9 to 34
-for ``wt``) and because ``sf`` and ``wf`` share 0.27 fF more coupling than
-``st`` and ``wt``: in the core ``st`` leaves on track 6 through a jumper and
-``sf`` on track 3 beside the ``wf`` route. The stick order of the sense
-amplifier is mirrored, but its routes are not. Matching them, and the matched
-padding of the lighter rail, come with rail balance in the XOR2 and MUX2
-step (``signoff/pending``, ``plan:rail_balance``).
+Only ``st``/``sf`` is within 0.05 fF. ``wf`` is heavier because its route
+from the sense amplifier reaches further into the network (track 2, lanes 13
+to 44, against track 1, lanes 9 to 34 for ``wt``), because it couples
+0.24 fF more to the long ``m1`` and ``m2`` routes than ``wt`` does to ``p1``
+and ``p2``, and because ``sf`` on track 3 runs above ``wf`` on track 2 over
+lanes 13 to 20, which gives ``sf``-``wf`` 0.27 fF more coupling than
+``st``-``wt``. Y_N is heavier mostly by its 0.16 fF coupling to ``m1``, whose
+jumper sits two lanes from Y_N's. ``m1`` and ``m2`` each carry
+one more nfet junction than ``p1`` and ``p2`` (MNb and MNbn), which no
+drawing removes, but most of their excess is wire: ``m1`` joins its jumper to
+the contact beside MNb over 22 lanes of track 4, and ``m2`` its two contacts
+over 13 lanes of track 1, where ``p1`` and ``p2`` cross the gap on their own
+lanes. Matched routes and the padding of the lighter rail come with rail
+balance in the XOR2 and MUX2 step (``signoff/pending``,
+``plan:rail_balance``).
 
 Delay and energy at the seed widths
 -----------------------------------
@@ -283,38 +293,34 @@ per cycle includes the CLK and data pins.
    * - ``energy_fj``, mean over the ordered pairs
      - 97.25
      - 75.21
-     - 152.57
-     - 118.57
+     - 152.83
+     - 118.54
    * - ``ned_pct``
      - 4.82
      - 5.86
-     - 1.85
-     - 2.51
+     - 0.98
+     - 1.86
    * - ``nsd_pct``
      - 1.70
      - 2.11
-     - 0.67
-     - 0.97
+     - 0.38
+     - 0.66
    * - ``delay_ps``, worst in both timings
      - 164.1
      - 259.7
-     - 309.9
-     - 511.2
+     - 296.6
+     - 500.5
 
 Before is ``signoff run signoff/birail.toml`` at commit 2d5056a (the
-textbook network, 23 sites), after the same run at commit a138443. tt is
+textbook network, 23 sites), after the same run at commit 53709ed. tt is
 1.8 V and 25 C, ss 1.6 V and 100 C. With A late in place of B the drawing
-reads 1.93% at tt and 2.16% at ss (``python3 -m birail bench and2 --late A``
-on the same extraction), so B late stays the registered order, the worse one
-at ss.
+reads 1.73% at tt and 1.68% at ss (``python3 -m birail bench and2 --late A``
+on an extraction of the same drawing), so B late stays the registered order,
+the worse one at ss, where the margin is smallest.
 
-NED fell by a factor of 2.6 at tt and 2.3 at ss, and it is still over the
-specification's 2.0% at ss. The rest is the layout's: with ideal capacitors
-that make up each rail's deficit (``st`` 0.20, ``wt`` 0.40, Y 0.09, ``p1``
-1.40 and ``p2`` 0.84 fF, ``--extra`` in the bench) the same extraction reads
-1.23% at tt and 1.80% at ss, and with only ``p1`` and ``p2`` made up 2.36% at
-ss, so the sense and source pairs matter most. The energy is 57% above the
-first drawing's, of which the schematic network accounts for 41% (the energy
-note) and the wiring of 30 sites for the rest; the worst delay is 1.9 times
-the first drawing's. Both costs are for the sizing loop to win back from the
-seed widths. ``ned_and2`` stays in ``signoff/pending`` with these figures.
+NED is under the specification's 2.0% at both corners, a fifth of the first
+drawing's at tt and a third at ss, with 0.14 points of margin at ss. The
+energy is 57% above the first drawing's, of which the schematic network
+accounts for 41% (the energy note) and the wiring of 29 sites for the rest;
+the worst delay is 1.8 times the first drawing's. Both costs are for the
+sizing loop to win back from the seed widths.
