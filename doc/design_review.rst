@@ -125,7 +125,7 @@ Review at the first landing
      - ``doc/cells/and2_energy.rst``: the split per vector and per node,
        the networks tried, and the settled network, which the library now
        draws. The NED row is judged by signoff's ``and2`` bench, which read
-       0.98% (tt) and 1.86% (ss) in the run at commit 53709ed. The refusal of
+       1.26% (tt) and 1.07% (ss) with A late in the run at commit 463f0bc. The refusal of
        a non-positive rail budget and the loop's NED constraint are pending
        ``review:14``.
    * - 15
@@ -134,7 +134,7 @@ Review at the first landing
      - Every signal pin covers two free track crossings. The generator has
        li1 jumpers on empty, break and spacer lanes, pads judged by the
        diffusion around them, shared lanes, even folding and the nearest
-       first lane, and AND2 is redrawn in the settled network at 29 sites.
+       first lane, and AND2 is redrawn in the settled network at 30 sites.
        After each extraction ``python3 -m birail extract`` prints which rail
        of every pair is heavier.
      - Pins: ``tests/test_lef.py::test_one_access_point_is_refused`` and the
@@ -142,7 +142,7 @@ Review at the first landing
        even fold and lane 0 tests of ``tests/test_layout.py``,
        ``tests/test_stick.py`` and ``tests/test_row.py``, each with a case
        just past its limit; the pair table in ``tests/test_rails.py``. The
-       29 sites miss the contacted-pitch bound of 23 and only ``st``/``sf``
+       30 sites miss the contacted-pitch bound of 23 and only ``st``/``sf``
        is within 0.05 fF (``doc/cells/and2.rst``), so ``review:15`` and
        ``plan:dense_generator`` stay pending.
    * - 16

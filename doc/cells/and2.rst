@@ -131,22 +131,25 @@ two devices. The inner precharge pfets are paired as ``m1``/``p1`` and
 Layout
 ------
 
-The cell is 13.92 x 3.33 um, 29 sites, with 28 fingers (18 in the n strip,
-10 in the p strip), which is 0.60 fingers per um2. The first drawing (the
+The cell is 14.40 x 3.33 um, 30 sites, with 28 fingers (18 in the n strip,
+10 in the p strip), which is 0.58 fingers per um2. The first drawing (the
 textbook network of 17 devices) was 23 sites with 18 fingers, 0.49 per um2.
 
-The sense amplifier takes lanes 0 to 21 in the textbook drawing's mirrored
+The sense amplifier takes lanes 0 to 22 in the textbook drawing's mirrored
 stick order: the Y inverter, MPpre_t over the empty n strip, the core ``st
 x_t wt eq_t eq eq_f wf x_f sf`` under an empty p strip where the
 equaliser's gates reach VPWR, MPpre_f and the Y_N inverter. Y, ``st``,
-``sf`` and Y_N cross the gap on li1 jumpers on the break lanes, and ``st``
-and ``sf`` run on tracks 4 and 3 over mirrored spans. The network runs from
-lane 24 to the right edge in one trail (``m1 a1 wt a2 p2 an2 wt an1 p1 a4 wf
-a3 m2 an4 wf an3 m1 b z f VGND f z bn m2``): ``m1`` with its jumper and
-MPm1 on a spacer, ``p2`` and ``p1`` each between spacers so that their own
-lane crosses the gap, with MPp2 and MPp1 on the A_N gates beside them, then
-B, the footer with MPm2 on its second finger, B_N, and ``m2`` with its
-jumper on the cell edge.
+``sf`` and Y_N cross the gap on li1 jumpers on the break lanes. ``st`` and
+``sf`` each take a short segment on track 5 and a long one on track 3, with
+their gate pads placed alike. The network runs from lane 25 to the right
+edge in one trail (``m2 an4 wf a4 p1 an1 wt a2 p2 an2 wt a1 m1 an3 wf a3 m2
+bn z f VGND f z b m1``) whose ``wf``, ``wt``, ``wt``, ``wf`` contacts give
+``wt`` (track 1 from lane 9) and ``wf`` (track 2 from lane 13) routes of one
+length. ``p1`` and ``p2`` sit between spacers so that their own lanes cross
+the gap, under MPp1 and MPp2, which share an A_N lane and an A lane, so that
+A and A_N each run six lanes on track 3 above ``wf``. B, B_N and the footer
+sit under MPm2 and MPm1; ``m2`` joins by a jumper at lane 25 on track 4 and
+``m1`` by the jumper on the cell edge.
 
 Contacted-pitch bound
 ~~~~~~~~~~~~~~~~~~~~~
@@ -159,7 +162,7 @@ lanes. That is 2 x 18 + 3 + 4 = 43 lanes; with lane 0 at 0.48 um and the
 diffusion of the last contact 0.44 um from the edge, 11.00 um, which is
 **23 sites**. The same count gives 17 sites for the textbook network.
 
-The drawing is six sites over that bound. Eight nets (Y, Y_N, ``st``,
+The drawing is seven sites over that bound. Eight nets (Y, Y_N, ``st``,
 ``sf``, ``m1``, ``m2``, ``p1``, ``p2``) have contacts in both strips, and li1
 can cross the gap only on a lane whose neighbours hold no gate, because a
 gate's pad sits in the gap 0.07 um from a bar there (li.3). Each such
@@ -168,11 +171,13 @@ least width near 49 lanes (26 sites) before any track is assigned, and the
 seven metal 1 tracks then decide the rest: ``wt`` and ``wf`` both run from
 the sense amplifier into the network on tracks 1 and 2, an n pad on a shared
 lane keeps the contacts beside it on track 1, and the six CLK pfets need
-homes beside the nets they precharge. Two independent searches of stick
-orders reached 29 and 30 sites that pass signoff; neither found 28. The
-30-site drawing, with ``st`` and ``sf`` on unlike routes, read 1.85% (tt) and
-2.51% (ss) NED with B late, so the evenness of the sense routes decides the
-bound row as much as the width does. Signoff's drc failed (LU.2, LU.3) for
+homes beside the nets they precharge. Three searches of stick orders
+reached 29 and 30 sites that pass signoff; none found 28. The library takes
+the 30-site drawing over the 29-site one, which read 0.98% (tt) and 1.86%
+(ss) NED with B late (signoff's run at commit 53709ed) and 1.73% and 1.68%
+with A late on its extraction,
+because the sizing loop needs 0.2 points of margin under the bound and the
+30-site drawing leaves more than 0.7. Signoff's drc failed (LU.2, LU.3) for
 drawings of this network at 35 and 39 sites, where diffusion lies more than
 15 um from the tap beside the fillers, and passed at 31.
 
@@ -182,7 +187,7 @@ Rail pairs
 Total extracted capacitance of each rail (every capacitor on the net, with
 coupling counted as if the far net were grounded), from
 ``python3 -m birail extract and2``, in fF. Before is the textbook drawing at
-commit 63a36f3, after is this drawing at commit 53709ed.
+commit 63a36f3, after is this drawing at commit 463f0bc.
 
 .. list-table::
    :header-rows: 1
@@ -199,37 +204,37 @@ commit 63a36f3, after is this drawing at commit 53709ed.
      - 2.100
      - 2.066
      - ``st`` by 0.034
-     - 1.957
-     - 1.995
-     - ``sf`` by 0.039
+     - 2.036
+     - 2.077
+     - ``sf`` by 0.041
    * - ``wt``/``wf``
      - 1.225
      - 1.664
      - ``wf`` by 0.440
-     - 1.733
-     - 2.176
-     - ``wf`` by 0.443
+     - 2.113
+     - 2.291
+     - ``wf`` by 0.179
    * - Y/Y_N
      - 0.336
      - 0.408
      - Y_N by 0.071
-     - 0.403
-     - 0.544
-     - Y_N by 0.142
+     - 0.417
+     - 0.496
+     - Y_N by 0.079
    * - ``m1``/``p1``
      - no such nets
      -
      -
-     - 2.086
-     - 0.469
-     - ``m1`` by 1.617
+     - 1.307
+     - 0.483
+     - ``m1`` by 0.824
    * - ``p2``/``m2``
      - no such nets
      -
      -
-     - 0.482
-     - 1.264
-     - ``m2`` by 0.782
+     - 0.487
+     - 2.123
+     - ``m2`` by 1.636
 
 Coupling between the sense nets, the sources and the outputs, in fF:
 
@@ -242,42 +247,53 @@ Coupling between the sense nets, the sources and the outputs, in fF:
      - after
    * - ``st``-``wt`` against ``sf``-``wf``
      - 0.213 / 0.047
-     - 0.034 / 0.307
+     - 0.092 / 0.224
    * - ``st``-``wf`` against ``sf``-``wt``
      - 0.010 / 0.054
-     - 0.019 / 0.097
+     - 0.081 / 0.038
    * - ``st``-Y against ``sf``-Y_N
      - 0.082 / 0.082
-     - 0.076 / 0.069
+     - 0.104 / 0.069
    * - ``wt``-``p2`` against ``wf``-``m2``
      - no such nets
-     - 0.059 / 0.153
-   * - Y-``p1`` against Y_N-``m1``
+     - 0.059 / 0.132
+   * - ``wt``-``p1`` against ``wf``-``m1``
      - no such nets
-     - 0.000 / 0.158
+     - 0.042 / 0.129
 
-Only ``st``/``sf`` is within 0.05 fF. ``wf`` is heavier because its route
-from the sense amplifier reaches further into the network (track 2, lanes 13
-to 44, against track 1, lanes 9 to 34 for ``wt``), because it couples
-0.24 fF more to the long ``m1`` and ``m2`` routes than ``wt`` does to ``p1``
-and ``p2``, and because ``sf`` on track 3 runs above ``wf`` on track 2 over
-lanes 13 to 20, which gives ``sf``-``wf`` 0.27 fF more coupling than
-``st``-``wt``. Y_N is heavier mostly by its 0.16 fF coupling to ``m1``, whose
-jumper sits two lanes from Y_N's. ``m1`` and ``m2`` each carry
-one more nfet junction than ``p1`` and ``p2`` (MNb and MNbn), which no
-drawing removes, but most of their excess is wire: ``m1`` joins its jumper to
-the contact beside MNb over 22 lanes of track 4, and ``m2`` its two contacts
-over 13 lanes of track 1, where ``p1`` and ``p2`` cross the gap on their own
-lanes. Matched routes and the padding of the lighter rail come with rail
-balance in the XOR2 and MUX2 step (``signoff/pending``,
+Only ``st``/``sf`` is within 0.05 fF. ``wt`` and ``wf`` have routes of one
+length, but ``wf`` on track 2 runs under the track 3 pieces of A and A_N and
+beside ``sf``, where ``wt`` on track 1 lies beside the ground rail. Y_N is
+heavier because ``wt``, ``wf`` and CLK pass its full-height jumper on their
+way into the network and the ``m2`` jumper sits three lanes from it. ``m1``
+and ``m2`` each carry one more nfet junction than ``p1`` and ``p2`` (MNb and
+MNbn), which no drawing removes, and ``m2`` joins its first contact to the
+crossing beside MNbn over 22 lanes of track 4, where ``p1`` and ``p2`` cross
+the gap on their own lanes. Matched routes and the padding of the lighter
+rail come with rail balance in the XOR2 and MUX2 step (``signoff/pending``,
 ``plan:rail_balance``).
+
+The rail totals predict NED poorly. An intermediate 30-site drawing whose
+pairs were all closer than those of the first 30-site one read 1.81% (tt)
+and 2.62% (ss) with B late (a helper's bench run, not kept), worse at ss
+than that drawing's 1.85% and 2.51%,
+and the 29-site drawing, as close in ``st``/``sf`` as this one, read 0.98% and
+1.86% with B late where this one reads 0.36% and 0.95%. What counts is which coupling is charged in which vector: a
+helper's study of 138 bench runs, each with 0.5 fF added between one pair of
+nets of an earlier 30-site drawing (scripts outside the repository), found
+about 13 fJ per fF between CLK and the rail that falls, 10 to 12 fJ between a
+rising output and the inner nodes, about 10 fJ between a high input and
+``wt`` or ``wf``, and about 3 fJ to a fixed supply. Capacitance from ``wt`` or
+``wf`` to ground or to CLK is charged in every vector alike, so their total
+difference moves NED little. The layout was chosen on the bench, with the
+rail table as a guide.
 
 Delay and energy at the seed widths
 -----------------------------------
 
 signoff's ``and2`` bench (``python3 -m birail bench and2``) runs the
 extracted netlist once per corner: every ordered pair of vectors in cascade
-timing with B late, the thesis sequences, and each vector in setup timing
+timing with A late, the thesis sequences, and each vector in setup timing
 for delay, with driver chains on every pin and 4 fF on each output. Energy
 per cycle includes the CLK and data pins.
 
@@ -293,34 +309,33 @@ per cycle includes the CLK and data pins.
    * - ``energy_fj``, mean over the ordered pairs
      - 97.25
      - 75.21
-     - 152.83
-     - 118.54
+     - 161.02
+     - 125.64
    * - ``ned_pct``
      - 4.82
      - 5.86
-     - 0.98
-     - 1.86
+     - 1.26
+     - 1.07
    * - ``nsd_pct``
      - 1.70
      - 2.11
-     - 0.38
-     - 0.66
+     - 0.52
+     - 0.45
    * - ``delay_ps``, worst in both timings
      - 164.1
      - 259.7
-     - 296.6
-     - 500.5
+     - 297.7
+     - 496.5
 
 Before is ``signoff run signoff/birail.toml`` at commit 2d5056a (the
-textbook network, 23 sites), after the same run at commit 53709ed. tt is
-1.8 V and 25 C, ss 1.6 V and 100 C. With A late in place of B the drawing
-reads 1.73% at tt and 1.68% at ss (``python3 -m birail bench and2 --late A``
-on an extraction of the same drawing), so B late stays the registered order,
-the worse one at ss, where the margin is smallest.
+textbook network, 23 sites, B late), after the same run at commit 463f0bc
+(A late). tt is 1.8 V and 25 C, ss 1.6 V and 100 C. With B late in place of
+A the drawing reads 0.36% at tt and 0.95% at ss (signoff's run at commit
+2a339fd, with the description's late input still B), so A late is the worse
+order at both corners and is the registered one.
 
-NED is under the specification's 2.0% at both corners, a fifth of the first
-drawing's at tt and a third at ss, with 0.14 points of margin at ss. The
-energy is 57% above the first drawing's, of which the schematic network
-accounts for 41% (the energy note) and the wiring of 29 sites for the rest;
-the worst delay is 1.8 times the first drawing's. Both costs are for the
-sizing loop to win back from the seed widths.
+NED is under the specification's 2.0% at both corners, with 0.74 points of
+margin at tt and 0.93 at ss. The energy is 66% above the first drawing's, of which the
+schematic network accounts for 41% (the energy note) and the wiring of 30
+sites for the rest; the worst delay is 1.8 times the first drawing's. Both
+costs are for the sizing loop to win back from the seed widths.

@@ -274,10 +274,10 @@ These figures come from ``python3 -m birail bench and2 --corner tt ss --late
 B`` and ``--late A`` after ``python3 -m birail views and2`` and ``signoff
 extract`` in a clone at commit badc96f with that file as ``cells/and2.toml``.
 
-The dense generator step drew the network at 29 sites, and the library's
-AND2 is now that drawing. On signoff's run it reads 0.98% at tt and 1.86% at
-ss with B late, within the bound; its figures before and after, and what its
-wiring still costs, are in ``doc/cells/and2.rst``.
+The dense generator step drew the network at 30 sites, and the library's
+AND2 is now that drawing. On signoff's run it reads 1.26% at tt and 1.07% at
+ss with A late, the worse order on it, within the bound; its figures before
+and after, and what its wiring still costs, are in ``doc/cells/and2.rst``.
 
 Figures of the textbook drawing
 -------------------------------
