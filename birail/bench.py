@@ -594,7 +594,12 @@ def netlist_for(cell, options):
         return ROOT / "cdl" / f"{cell.name}.cdl"
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"])
-    return BUILD / "extracted" / f"{cell.name}.spice"
+    # an extraction left from an earlier description would be simulated silently
+    extracted = BUILD / "extracted" / f"{cell.name}.spice"
+    if extracted.exists() and extracted.stat().st_mtime < Path(cell.source).stat().st_mtime:
+        raise BenchError(f"{extracted} is older than {cell.source}; run 'python3 -m birail extract "
+                         f"{cell.short}' first")
+    return extracted
 
 
 def session(cell, corner, folder, options):

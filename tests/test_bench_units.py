@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from birail import bench, cell, vectors
@@ -367,3 +369,35 @@ def test_split_means_per_vector():
         "00": {"vpwr": 7.0, "clk": 2.0, "A": 1.0, "B": 2.0},
         "11": {"vpwr": 5.0, "clk": 2.0, "A": 1.0, "B": 1.0},
     }
+
+
+# EXTRACTION AGAINST ITS DESCRIPTION
+
+@pytest.fixture
+def extraction(tmp_path, monkeypatch):
+    description = cell.load("and2")
+    copy = tmp_path / "and2.toml"
+    copy.write_text(description.source.read_text())
+    description.source = copy
+    folder = tmp_path / "build" / "extracted"
+    folder.mkdir(parents=True)
+    monkeypatch.setattr(bench, "BUILD", tmp_path / "build")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    return description, folder / f"{description.name}.spice"
+
+
+def test_extraction_newer_than_description(extraction):
+    description, netlist = extraction
+    netlist.write_text("* extracted\n")
+    stamp = description.source.stat().st_mtime
+    os.utime(netlist, (stamp + 1, stamp + 1))
+    assert bench.netlist_for(description, bench.Options()) == netlist
+
+
+def test_extraction_older_than_description(extraction):
+    description, netlist = extraction
+    netlist.write_text("* extracted\n")
+    stamp = description.source.stat().st_mtime
+    os.utime(netlist, (stamp - 1, stamp - 1))
+    with pytest.raises(BenchError, match="is older than"):
+        bench.netlist_for(description, bench.Options())
