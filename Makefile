@@ -26,7 +26,8 @@ views: cells
 	cp build/lef/birail__*.lef lef/
 	cp build/verilog/*.v verilog/
 
-extract: cells
+# draws each cell itself, so that its time runs from the description
+extract: install
 	$(PYTHON) -m birail extract $(CELLS)
 
 bench: extract

@@ -172,18 +172,30 @@ def devices(text, name):
     return found
 
 
-def rail_capacitance(text, name):
-    """Parasitic capacitance on each net, coupling counted as if the far net were grounded."""
+def capacitors(text, name):
+    """(net, net, farads) of every capacitor of a subcircuit."""
     start, end, _ = subckt(text, name)
-    totals = {}
+    found = []
     for line in joined(text).splitlines()[start + 1:end]:
         fields = line.split()
         if not fields or fields[0][0] not in "Cc":
             continue
-        if len(fields) < 4:
+        # a capacitor from a net to itself is shorted; no extraction writes one
+        if len(fields) < 4 or fields[1] == fields[2]:
             raise BenchError(f"garbled capacitor line: {line.strip()}")
-        value = spice_number(fields[3])
-        for net in set(fields[1:3]):
+        try:
+            value = spice_number(fields[3])
+        except BenchError:
+            raise BenchError(f"garbled capacitor line: {line.strip()}") from None
+        found.append((fields[1], fields[2], value))
+    return found
+
+
+def rail_capacitance(text, name):
+    """Parasitic capacitance on each net, coupling counted as if the far net were grounded."""
+    totals = {}
+    for first, second, value in capacitors(text, name):
+        for net in (first, second):
             totals[net] = totals.get(net, 0.0) + value
     return totals
 

@@ -54,9 +54,10 @@ def extract(names):
     if signoff is None:
         raise SystemExit("signoff is not on PATH")
     chosen = [cells.load(name) for name in names] if names else cells.library()
+    table = rules.table()
     for description in chosen:
         start = time.monotonic()
-        write_views(description, rules.table())
+        write_views(description, table)
         command = [signoff, "extract", str(CONFIG.relative_to(ROOT)), description.name]
         result = subprocess.run(command, cwd=ROOT)
         if result.returncode != 0:

@@ -56,34 +56,18 @@ def net_pairs(cell):
 def capacitance(text, name, source="netlist"):
     """Per net of a subcircuit: capacitance to ground and to every other net, in farads."""
     try:
-        start, end, _ = bench.subckt(text, name)
+        found = bench.capacitors(text, name)
     except bench.BenchError as error:
         raise RailError(f"{source}: {error}") from None
     rails = {}
-    for line in bench.joined(text).splitlines()[start + 1:end]:
-        fields = line.split()
-        if not fields or fields[0][0] not in "Cc":
-            continue
-        value = _value(fields)
-        if value is None:
-            raise RailError(f"{source}: garbled capacitor line: {line.strip()}")
-        for net, far in ((fields[1], fields[2]), (fields[2], fields[1])):
+    for first, second, value in found:
+        for net, far in ((first, second), (second, first)):
             rail = rails.setdefault(net, Rail())
             if far in GROUNDS:
                 rail.ground += value
             else:
                 rail.coupling[far] = rail.to(far) + value
     return rails
-
-
-def _value(fields):
-    # a capacitor from a net to itself is shorted; no extraction writes one
-    if len(fields) < 4 or fields[1] == fields[2]:
-        return None
-    try:
-        return bench.spice_number(fields[3])
-    except bench.BenchError:
-        return None
 
 
 def device_nets(text, name, source="netlist"):

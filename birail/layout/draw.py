@@ -110,7 +110,7 @@ def draw(cell, rules, widths=None):
     terminals = wiring.contacts(layout, strips, cell.source)
     pads.gates(layout, strips, terminals, pad_track, cell.source)
     pads.finger_straps(layout, strips, terminals)
-    jumpers = wiring.jumpers(layout, spec, strips, terminals, mapping, cell.source)
+    jumpers = wiring.jumpers(spec, strips, terminals, mapping, cell.source)
     wiring.routes(layout, spec, terminals, jumpers, mapping, cell.source)
     pads.pins(layout, cell, terminals, spec.get("pins", {}), mapping)
     wiring.check_jumpers(layout, terminals, cell.source)

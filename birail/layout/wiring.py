@@ -93,7 +93,7 @@ def _gate_beside(strips, index):
 # cross the gap between the strips without a contact of its own, and routes
 # may land on it.
 
-def jumpers(layout, spec, strips, terminals, mapping, source):
+def jumpers(spec, strips, terminals, mapping, source):
     found = set()
     for net, lanes in spec.get("jumpers", {}).items():
         for lane in lanes:
