@@ -251,3 +251,19 @@ A second reading of the plan raised three more cases.
        Verilog model, so Liberty will carry a B to Y_N arc. AO22's Y_N is to
        be read from its drawn network in the same way (its row in
        ``signoff/pending``).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Finding
+     - Change
+     - State
+   * - A loads its driver more than A_N, so AND2's NED holds for 4 fF loads
+       only
+     - The AND2 note names A the heavier rail and says an AND2 driving
+       another fails 2.0% at tt
+     - Documented, circuit unchanged

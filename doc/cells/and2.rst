@@ -273,6 +273,11 @@ the gap on their own lanes. Matched routes and the padding of the lighter
 rail come with rail balance in the XOR2 and MUX2 step (``signoff/pending``,
 ``plan:rail_balance``).
 
+A and A_N are not a balanced pair either, and A is the heavier rail, since
+with B the same it draws more charge from its driver in an evaluation than
+A_N does (the bench's ``vector_*_a_fj`` and ``vector_*_a_n_fj`` figures give
+the size).
+
 The rail totals predict NED poorly. An intermediate 30-site drawing whose
 pairs were all closer than those of the first 30-site one read 1.81% (tt)
 and 2.62% (ss) with B late (a helper's bench run, not kept), worse at ss
@@ -335,7 +340,11 @@ A the drawing reads 0.36% at tt and 0.95% at ss (signoff's run at commit
 order at both corners and is the registered one.
 
 NED is under the specification's 2.0% at both corners, with 0.74 points of
-margin at tt and 0.93 at ss. The energy is 66% above the first drawing's, of which the
-schematic network accounts for 41% (the energy note) and the wiring of 30
-sites for the rest; the worst delay is 1.8 times the first drawing's. Both
-costs are for the sizing loop to win back from the seed widths.
+margin at tt and 0.93 at ss. These figures hold with 4 fF on each output. An
+AND2 whose Y and Y_N drive another AND2's A and A_N fails the 2.0% bound at
+tt, because A loads its driver more than A_N does.
+
+The energy is 66% above the first drawing's, of which the schematic network
+accounts for 41% (the energy note) and the wiring of 30 sites for the rest;
+the worst delay is 1.8 times the first drawing's. Both costs are for the
+sizing loop to win back from the seed widths.
