@@ -1,15 +1,18 @@
 Design review table
 ===================
 
-The plan had two design reviews, one before any design work and one when
-the first cells landed. The failing cases of both rounds, with the figures
-measured for them, are in the document Design review of the architecture plan
-(faults 1 to 9 in its first part, 10 to 22 in its section Review at the
-first landing). Those figures came from decks outside this repository, so
-they are not repeated here. This table gives, for each fault, what we
-changed and the test, run or pending row that covers it. A fault without a
-test or run stays as a row of ``signoff/pending`` until the part it
-concerns is built.
+The plan had three design reviews, one before any design work, one when
+the first cells landed and one at the fourth landing. The failing cases of
+every round, with the figures measured for them, are in the document Design
+review of the architecture plan (faults 1 to 9 in its first part, 10 to 22
+in its section Review at the first landing, 23 to 29 in its section Review
+at the fourth landing). Those figures came from decks outside this
+repository, so they are not repeated here. This table gives, for each
+fault, what we changed and the test, run or pending row that covers it. A
+fault without a test or run stays as a row of ``signoff/pending`` until the
+part it concerns is built. Faults 23 to 29 concern the routed block, the
+flip-flop, the round slice and the pair pins, none of which is built, so
+they stand only as rows there.
 
 Review of the plan
 ------------------
@@ -262,8 +265,8 @@ Later findings
    * - Finding
      - Change
      - State
-   * - A loads its driver more than A_N, so AND2's NED holds for 4 fF loads
-       only
+   * - A loads its driver more than A_N, so AND2's NED figures cover 4 fF
+       loads only
      - The AND2 note names A the heavier rail and says an AND2 driving
        another fails 2.0% at tt
      - Documented, circuit unchanged
